@@ -2,9 +2,9 @@
 
 The 272-clock record (16 lead-in clocks, then 256 samples, with the slot boundary at clock 256) runs
 as segments of 32 samples side by side, one ngspice run each on its own thread. A segment starts the
-sequencer at its own clock of slot 0 (csdac_logic_restart), holds the clock for PRE_ROLL so that the
-bias nodes settle, and replays LEAD codes before its first sample. The typical corner runs all eight
-segments. The other corners, which judge only the code error, run the last two, which hold the
+synthesised logic at its own clock of slot 0 (every flip-flop's initial state), holds the clock for
+PRE_ROLL so that the bias nodes settle, and replays LEAD codes before its first sample. The typical corner runs all eight
+segments. The other corners, which judge only the code error, run the last one, which holds the
 boundary, the swap of the spare from position 0 to 1 and the VBC kick.
 """
 
@@ -12,10 +12,10 @@ import sys
 
 import numpy as np
 
-from csdac import measure, spice, static
+from csdac import logic_netlist, measure, spice, static
 
 PERIOD = 5e-9
-PRE_ROLL = 0.5e-6
+PRE_ROLL = 0.2e-6
 FIRST_EDGE = PRE_ROLL + 21e-9
 MAX_STEP = 1e-9
 LEAD_IN = 16
@@ -29,7 +29,7 @@ LOAD_OHM = 50.0
 BOUNDARY = 256
 HOLD_CLOSE, HOLD_OPEN = 16, 240
 SEGMENTS = {"tt": range(SAMPLES // SEGMENT)}
-SHORT_RECORD = range(SAMPLES // SEGMENT - 2, SAMPLES // SEGMENT)
+SHORT_RECORD = range(SAMPLES // SEGMENT - 1, SAMPLES // SEGMENT)
 
 
 def rising(n):
@@ -91,12 +91,12 @@ def data_sources(start, clocks, vddd, stop):
     return lines
 
 
-def deck(env, holds, calb, segment, stop):
+def deck(env, holds, calb, segment, stop, slot=0):
     """One segment's deck.
 
-    The logic's outputs are all low at the operating point, which would leave the spare without a
-    path, so the select and hold nodes of the starting slot state are set by .ic and the clock is
-    held high for PRE_ROLL before its first falling edge.
+    The select and hold nodes of the starting slot state are set by .ic as well as by the logic's
+    initial state, so the spare has its path at the operating point, and the clock is held high
+    for PRE_ROLL before its first falling edge.
     """
     start = first_clock(segment)
     count = sequencer_count(start)
@@ -123,10 +123,10 @@ def deck(env, holds, calb, segment, stop):
         "cloadn OUTN 0 2p",
     ]
     lines += data_sources(start, LEAD + SEGMENT + LATENCY + 2, env.vddd, stop)
-    lines += [f".ic v({static.hold_node(k, 'xdac.xarray')})={holds[k]:.6f}" for k in range(17)]
+    lines += [f".ic v({env.inner(static.hold_node(k, 'xdac.xarray'))})={holds[k]:.6f}" for k in range(17)]
     lines.append(f".ic v(xdac.calb)={calb:.6f}")
-    lines.append(f".ic v(SEL0)={env.vddd:g}")
-    lines.append(f".ic v(HOLD0)={env.vddd if HOLD_CLOSE <= count < HOLD_OPEN else 0.0:g}")
+    lines.append(f".ic v(SEL{slot})={env.vddd:g}")
+    lines.append(f".ic v(HOLD{slot})={env.vddd if HOLD_CLOSE <= count < HOLD_OPEN else 0.0:g}")
     control = [
         ".options klu",
         ".control", "set noaskquit", "set xtrtol=7",
@@ -134,12 +134,12 @@ def deck(env, holds, calb, segment, stop):
         "wrdata record.txt v(outp)-v(outn) v(xdac.vbc) i(vdda) i(vddd)",
         ".endc", ".end",
     ]
-    groups = ("cell_array.sp", "csdac_analog.sp")
-    text = env.preamble(f"csdac dynamic record, segment {segment}", groups)
+    groups = ("csdac_analog.sp",)
+    text = env.preamble(f"csdac dynamic record, segment {segment} in slot {slot}", groups)
+    gates = env.folder / f"logic_slot{slot}_count{count}.sp"
+    logic_netlist.write(spice.ROOT / "build/rtl/csdac_logic.json", gates, logic_netlist.restart_state(slot, count))
     cosim = (spice.ROOT / "benches/lib/csdac_logic_cosim.sp").read_text()
-    restart = f'"$ROOT/build/rtl/csdac_logic_restart.vvp", "+slot=0", "+count={count}"'
-    cosim = cosim.replace('"$ROOT/build/rtl/csdac_logic.vvp"', restart)
-    text += cosim.replace("$ROOT", str(spice.ROOT))
+    text += cosim.replace("$ROOT/build/rtl/csdac_logic_gates.sp", str(gates))
     return text + "\n".join(lines + control) + "\n"
 
 

@@ -8,15 +8,15 @@ import numpy as np
 
 from csdac import measure, spice
 
-STEP_EDGE = 41e-9
+STEP_EDGE = 18.5e-9
 PERIOD = 5e-9
 CODES = 1023
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, columns = spice.table(folder / "settling.txt", 2)
-    output, clock = columns.T
+    time, columns = spice.table(folder / "settling.txt", 4)
+    output, clock, slot0, slot16 = columns.T
 
     # the latches open at the rising clock edge nearest the planned one
     half = 0.5 * (clock.max() + clock.min())
@@ -26,6 +26,12 @@ def main():
     edges = time[rising] + (half - clock[rising]) / (clock[rising + 1] - clock[rising]) * (
         time[rising + 1] - time[rising])
     edge = edges[np.argmin(np.abs(edges - STEP_EDGE))]
+
+    # the run starts in the reset state and the step falls in slot 0
+    if slot16[0] < half or slot0[0] > half:
+        raise ValueError("the run does not start in slot 16")
+    if np.interp(edge, time, slot0) < half or np.interp(edge, time, slot16) > half:
+        raise ValueError("the step does not fall in slot 0")
 
     # the settled level is the one at the end of the step's clock period, as in the dynamic
     # record, because every later clock edge adds its own feedthrough

@@ -1,5 +1,4 @@
 csdac refresh loop and clamp loop stability by Tian's method
-.include $ROOT/circuits/cell_array.sp
 
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -41,20 +40,34 @@ vprobe hbarray hbloop dc 0 ac 1
 iprobe 0 hbarray dc 0 ac 0
 
 * test current that trims the cell to an end of its range
-itest vdda calb dc 0
+itest vdda calb dc 0 ac 0
 
-* the clamp loop lies inside refresh_loop, so a copy of its reference sink is broken at the cascode gate
-* the copy's drain is held at the operating point of CALB, and its sizes must follow refresh_loop
-vcalbcopy calbcopy 0 1.5
-xsinkcopy draincopy vbn 0 0 sg13_hv_nmos w=10u l=2u m=5
-xcascodecopy calbcopy gatecopy draincopy 0 sg13_hv_nmos w=20u l=1u m=6
-xotacopy vdda 0 vrefd draincopy otaout ibotacopy clamp_ota
-iotacopy ibotacopy 0 10u
-vclampprobe gatecopy otaout dc 0 ac 1
-iclampprobe 0 gatecopy dc 0 ac 0
+* clamp loop opened on a second reference sink with its own bias, its CALB held at the loop's
+* operating point
+irefclamp vdda irefclamp 50u
+xbiasclamp vdda vddd 0 irefclamp vbpclamp vbcclamp vbsclamp vbnclamp vrefdclamp ibotaclamp ibfclamp bias
+vcalbclamp calbclamp 0 1.5
+xsinkclamp vdda 0 calbclamp vbnclamp vrefdclamp ibotaclamp otaout gateclamp reference_sink
+vclampprobe gateclamp otaout dc 0 ac 1
+iclampprobe 0 gateclamp dc 0 ac 0
 
-* the idle cells' hold nodes float, and rshunt gives them a DC path so that the operating point converges
-.option rshunt=1e12
+* idle hold nodes at a nominal trim, as their capacitors keep them through a slot
+vidle1 xarray.xcell1.hold 0 {vdd-0.92}
+vidle2 xarray.xcell2.hold 0 {vdd-0.92}
+vidle3 xarray.xcell3.hold 0 {vdd-0.92}
+vidle4 xarray.xcell4.hold 0 {vdd-0.92}
+vidle5 xarray.xcell5.hold 0 {vdd-0.92}
+vidle6 xarray.xcell6.hold 0 {vdd-0.92}
+vidle7 xarray.xcell7.hold 0 {vdd-0.92}
+vidle8 xarray.xcell8.hold 0 {vdd-0.92}
+vidle9 xarray.xcell9.hold 0 {vdd-0.92}
+vidle10 xarray.xcell10.hold 0 {vdd-0.92}
+vidle11 xarray.xcell11.hold 0 {vdd-0.92}
+vidle12 xarray.xcell12.hold 0 {vdd-0.92}
+vidle13 xarray.xcell13.hold 0 {vdd-0.92}
+vidle14 xarray.xcell14.hold 0 {vdd-0.92}
+vidle15 xarray.xcell15.hold 0 {vdd-0.92}
+vidlespare xarray.xspare.hold 0 {vdd-0.92}
 
 * start near the loop's own operating point
 .nodeset v(xarray.xcell0.hold)={vdd-0.92} v(hbarray)={vdd-0.92} v(hbloop)={vdd-0.92} v(calb)={vdd-1.93}
@@ -64,22 +77,29 @@ let refresh_pm = 1000
 let clamp_pm = 1000
 let refresh_ugf = 0
 let clamp_ugf = 0
+let lsb = 250u/64
+let trim = 0
+let noise_nominal = -1
+let noise_low = -1
+let noise_high = -1
+let noise_worst = 0
 
 * nominal trim and both ends of the range, worst case kept
 foreach current 0 23.4u -23.4u
   alter itest dc = $current
+  alter itest acmag = 0
   alter vprobe acmag = 1
   alter vclampprobe acmag = 1
   alter iprobe acmag = 0
   alter iclampprobe acmag = 0
   op
   let calbop = v(calb)
-  alter vcalbcopy dc = $&calbop
+  alter vcalbclamp dc = $&calbop
 
   * voltage injection
   ac dec 10 1k 1g
   let tvrefresh = -v(hbloop)/v(hbarray)
-  let tvclamp = -v(otaout)/v(gatecopy)
+  let tvclamp = -v(otaout)/v(gateclamp)
   set voltplot = $curplot
 
   * current injection
@@ -122,6 +142,28 @@ foreach current 0 23.4u -23.4u
   if ugfclamp > clamp_ugf
     let clamp_ugf = ugfclamp
   end
+
+  * noise sampled onto the hold node
+  * the hold voltage over the test current at the lowest frequency is 1/gm of the trim source, so it
+  * refers the hold-node noise to the cell current
+  alter itest acmag = 1
+  noise v(xarray.xcell0.hold) itest dec 20 1k 1g
+  set totalplot = $curplot
+  setplot previous
+  let noiselsb = {$totalplot}.onoise_total*inoise_spectrum[0]/onoise_spectrum[0]/lsb
+  if trim = 0
+    let noise_nominal = noiselsb
+  end
+  if trim = 1
+    let noise_low = noiselsb
+  end
+  if trim = 2
+    let noise_high = noiselsb
+  end
+  if noiselsb > noise_worst
+    let noise_worst = noiselsb
+  end
+  let trim = trim + 1
 end
 
 let refresh_ugf_mhz = refresh_ugf/1e6
@@ -130,6 +172,10 @@ echo "clamp_pm_deg = $&clamp_pm"
 echo "refresh_pm_deg = $&refresh_pm"
 echo "clamp_ugf_mhz = $&clamp_ugf_mhz"
 echo "refresh_ugf_mhz = $&refresh_ugf_mhz"
+echo "refresh_noise_lsb = $&noise_worst"
+echo "refresh_noise_nominal_lsb = $&noise_nominal"
+echo "refresh_noise_low_lsb = $&noise_low"
+echo "refresh_noise_high_lsb = $&noise_high"
 .endc
 
 .end

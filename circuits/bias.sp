@@ -26,7 +26,7 @@ xbcs VBC VBN VSS VSS sg13_hv_nmos w=10u l=2u m=10 ; 500 uA, the current that buy
 xcbc VBC VDDA cap_cmim w=75u l=75u m=12 ; 101 pF, takes the gate charge of the cascodes switched at a slot boundary
 
 * splitter gate, replica unit from VDDD
-xbsr VBS VBS VDDD VDDD sg13_lv_pmos w=4u l=10u m=1 ; one splitter unit at twice its current, so the splitter input sits just under VDDD
+xbsr VBS VBS VDDD VDDD sg13_lv_pmos w=16u l=2.7u m=1 ; one splitter unit at twice its current, so the splitter input sits about 45 mV under VDDD
 xbss VBS VBN VSS VSS sg13_hv_nmos w=1.6u l=2u ; about 8 uA, two unit currents
 xcbs VBS VDDD cap_cmim w=20u l=20u ; 0.6 pF
 

@@ -1,3 +1,6 @@
+.include floating_cell.sp
+.include spare_cell.sp
+
 .subckt cell_array VDDA VSS VBP CGO0 CGO1 CGO2 CGO3 CGO4 CGO5 CGO6 CGO7 CGO8 CGO9 CGO10 CGO11 CGO12
 + CGO13 CGO14 CGO15 CGS0 CGS1 CGS2 CGS3 CGS4 CGS5 CGS6 CGS7 CGS8 CGS9 CGS10 CGS11 CGS12 CGS13 CGS14
 + CGS15 CGC0 CGC1 CGC2 CGC3 CGC4 CGC5 CGC6 CGC7 CGC8 CGC9 CGC10 CGC11 CGC12 CGC13 CGC14 CGC15 CGC16
@@ -28,25 +31,5 @@ xcell15 VDDA VBP CGO15 CGC15 HSW15 HSWB15 POS15 CALB HB floating_cell
 xspare VDDA VBP CGS0 CGS1 CGS2 CGS3 CGS4 CGS5 CGS6 CGS7 CGS8 CGS9 CGS10 CGS11 CGS12 CGS13 CGS14
 + CGS15 CGC16 HSW16 HSWB16 POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13
 + POS14 POS15 CALB HB spare_cell
-
-* estimated wire load
-xwcalb CALB VSS cparasitic c=200f ; bus along all 17 cells
-xwhb HB VSS cparasitic c=200f ; bus along all 17 hold switches
-xwpos0 POS0 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos1 POS1 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos2 POS2 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos3 POS3 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos4 POS4 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos5 POS5 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos6 POS6 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos7 POS7 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos8 POS8 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos9 POS9 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos10 POS10 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos11 POS11 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos12 POS12 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos13 POS13 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos14 POS14 VSS cparasitic c=60f ; run from the cell to its switch pair
-xwpos15 POS15 VSS cparasitic c=60f ; run from the cell to its switch pair
 
 .ends cell_array

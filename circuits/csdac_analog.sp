@@ -17,6 +17,26 @@ xarray VDDA VSS VBP CGO0 CGO1 CGO2 CGO3 CGO4 CGO5 CGO6 CGO7 CGO8 CGO9 CGO10 CGO1
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15 CALB HB
 + cell_array
 
+* estimated wire load outside the drawn array
+xwcalb CALB VSS cparasitic c=50f ; array edge to refresh_loop
+xwhb HB VSS cparasitic c=50f ; array edge to refresh_loop
+xwpos0 POS0 VSS cparasitic c=60f ; array edge to the switch pair
+xwpos1 POS1 VSS cparasitic c=60f
+xwpos2 POS2 VSS cparasitic c=60f
+xwpos3 POS3 VSS cparasitic c=60f
+xwpos4 POS4 VSS cparasitic c=60f
+xwpos5 POS5 VSS cparasitic c=60f
+xwpos6 POS6 VSS cparasitic c=60f
+xwpos7 POS7 VSS cparasitic c=60f
+xwpos8 POS8 VSS cparasitic c=60f
+xwpos9 POS9 VSS cparasitic c=60f
+xwpos10 POS10 VSS cparasitic c=60f
+xwpos11 POS11 VSS cparasitic c=60f
+xwpos12 POS12 VSS cparasitic c=60f
+xwpos13 POS13 VSS cparasitic c=60f
+xwpos14 POS14 VSS cparasitic c=60f
+xwpos15 POS15 VSS cparasitic c=60f ; array edge to lsb_splitter
+
 * slot controls, one for each cell and the spare
 xctl0 VDDA VDDD VSS VBC SEL0 HOLD0 CGO0 CGC0 CGS0 HSW0 HSWB0 cell_control
 xctl1 VDDA VDDD VSS VBC SEL1 HOLD1 CGO1 CGC1 CGS1 HSW1 HSWB1 cell_control

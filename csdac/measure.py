@@ -71,6 +71,90 @@ def inl_dnl(levels):
     return inl, dnl
 
 
+def dnl_at(levels, code):
+    """Signed DNL of the step from code - 1 to code."""
+    if isinstance(code, (bool, np.bool_)) or int(code) != code or not 1 <= code < CODES:
+        raise ValueError(f"code must be a whole number from 1 to {CODES - 1}, got {code!r}")
+    return float(inl_dnl(levels)[1][int(code) - 1])
+
+
+def saturation_margin(vsd, vdss):
+    """Least Vsd - vdss over every probed device and operating point."""
+    vsd = _vector(None if vsd is None else np.ravel(vsd), "vsd")
+    vdss = _vector(None if vdss is None else np.ravel(vdss), "vdss", size=vsd.size)
+    return float(np.min(vsd - vdss))
+
+
+def zero_crossing(x, y):
+    """Where y first changes sign along a rising x, from a cubic through the nearest four points."""
+    x = _vector(x, "x", minimum=2)
+    y = _vector(y, "y", size=x.size)
+    if np.any(np.diff(x) <= 0.0):
+        raise ValueError("x must increase strictly")
+    changes = np.nonzero(np.signbit(y[:-1]) != np.signbit(y[1:]))[0]
+    if changes.size == 0:
+        raise ValueError(f"no zero crossing between {x[0]:g} and {x[-1]:g}")
+    i = int(changes[0])
+    if y[i] == 0.0:
+        return float(x[i])
+    start = min(max(i - 1, 0), max(x.size - 4, 0))
+    points = slice(start, min(start + 4, x.size))
+    scale = x[i + 1] - x[i]
+    coefficients = np.polyfit((x[points] - x[i]) / scale, y[points], min(3, x[points].size - 1))
+    roots = np.roots(coefficients)
+    inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1.0 + 1e-9]
+    if not inside:
+        raise ValueError(f"no root of the fit between {x[i]:g} and {x[i + 1]:g}")
+    return float(x[i] + scale * min(inside, key=lambda r: abs(r - 0.5)))
+
+
+def line_fit(voltages, currents):
+    """Offset and slope of a current against its output voltage, from two or more points."""
+    voltages = _vector(voltages, "voltages", minimum=2)
+    currents = _vector(currents, "currents", size=voltages.size)
+    if np.ptp(voltages) <= 1e-6:
+        raise ValueError("the points need two distinct output voltages")
+    slope, offset = np.polyfit(voltages, currents, 1)
+    return float(offset), float(slope)
+
+
+def compose_levels(on_lines, off_currents, binary_table, binary_levels, scale=1.0, load=50.0):
+    """Current into the loaded OUTP at every code, from element currents measured loaded.
+
+    on_lines holds the offset and slope of each thermometer position's current into OUTP when
+    steered there, against the OUTP voltage; off_currents what it leaks into OUTP when steered
+    away. binary_table holds the binary segment's current into OUTP at its 64 codes, one row a
+    thermometer level in binary_levels, and is interpolated between levels and scaled by
+    scale. OUTP sits at load times its own current, which is solved for exactly, because
+    every term is linear in it.
+    """
+    try:
+        on_lines = np.asarray(on_lines, dtype=float)
+        table = np.asarray(binary_table, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("on_lines and binary_table must be numeric") from error
+    if on_lines.shape != (THERMO_CELLS, 2) or not np.all(np.isfinite(on_lines)):
+        raise ValueError(f"on_lines must hold {THERMO_CELLS} finite (offset, slope) rows")
+    off = _vector(off_currents, "off_currents", size=THERMO_CELLS)
+    levels_at = _vector(binary_levels, "binary_levels")
+    if table.shape != (levels_at.size, 2 ** BINARY_BITS) or not np.all(np.isfinite(table)):
+        raise ValueError(f"binary_table must hold {levels_at.size} finite rows of {2 ** BINARY_BITS}")
+    if np.any(np.diff(levels_at) <= 0) or levels_at[0] > 0 or levels_at[-1] < THERMO_CELLS:
+        raise ValueError("binary_levels must rise and span 0 to 15")
+    scale = _scalar(scale, "scale")
+    load = _scalar(load, "load")
+    if scale <= 0.0 or load < 0.0:
+        raise ValueError("scale must be positive and load not negative")
+
+    codes = np.arange(CODES)
+    level, binary = codes >> BINARY_BITS, codes & (2 ** BINARY_BITS - 1)
+    on = np.arange(THERMO_CELLS)[None, :] < level[:, None]
+    fixed = np.where(on, on_lines[:, 0], off).sum(axis=1)
+    slope = np.where(on, on_lines[:, 1], 0.0).sum(axis=1)
+    segment = np.array([np.interp(m, levels_at, table[:, b]) for m, b in zip(level, binary)])
+    return (fixed + scale * segment) / (1.0 - slope * load)
+
+
 def sfdr_dbc(samples, cycles=13):
     samples = _vector(samples, "samples", minimum=8)
     count = samples.size

@@ -33,8 +33,20 @@ class Environment:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
+        self.array_extracted = "xcell0_hold" in self.netlist.read_text()
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder)
+
+    def inner(self, path):
+        """A net inside cell_array, given by its schematic path (xdac.xarray.xcell3.hold), as simulated.
+
+        The extracted array is flat, and its labelled nets keep the schematic's instance and net
+        names joined by an underscore (xcell3_hold).
+        """
+        if not self.array_extracted:
+            return path
+        top, instance, net = path.rsplit(".", 2)
+        return f"{top}.{instance}_{net}"
 
     def preamble(self, title, groups=()):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]

@@ -52,3 +52,18 @@ Slot boundary inside the read
 -----------------------------
 
 With the fixes above, the last two segments of the dynamic bench at tt, run outside CI, gave 0.77 LSB, all from the sample read 2.4 ns after the slot boundary; every other sample was within 0.09 LSB. The sequencer changed SEL on the falling edge, and the make-before-break handover of the three cascodes (two glitches of about 13 LSB, 1.2 ns and 5.3 ns after the edge) was still settling when that sample was read. The sequencer now changes SEL and HOLD on the rising edge, on which the switch latches load a new code. In the whole record at tt, run outside CI, that moved the second glitch onto the read of the same sample (1.46 LSB, all other samples within 0.07 LSB), because the select delay in ``cell_control`` kept both paths on for 3.8 to 4.6 ns, not the 1.5 ns intended. The delay chain now has 0.4 um channels. The ``handover`` deck, one ``cell_control`` driven through a kit buffer and loaded with its gate and wire capacitance, gives an overlap of 0.84 to 1.52 ns over tt, ss_cold and ff_hot, with the on edge 0.95 to 1.20 ns after SEL (``signoff sim``, schematic).
+
+Co-simulated logic stopped the whole-DAC benches
+------------------------------------------------
+
+With ``csdac_logic`` co-simulated in Icarus through ngspice's ``d_cosim`` shim, 3 of 8 copies of one record segment's deck (the record's codes changed to another tone) stopped for good at about 14 s of CPU, just after the initial transient solution, with both of ngspice's threads waiting on the shim's condition variables. A stopped segment waits for the bench's time limit and fails the sfdr, power and function rows as runs that could not run. The cause is a lost wake-up in the shim's hand-over between the logic's thread and ngspice's. The logic is now synthesised by Yosys (``rtl/synth.ys``) into XSPICE gates and flip-flops (``csdac/logic_netlist.py``, built into ``build/rtl`` by ``make build``), which run in ngspice's own event-driven kernel on one thread. A record segment starts every flip-flop at the state of its own clock (its ``ic``), in place of the bench wrapper around the RTL. ``make stall`` starts the last segment's deck eight times side by side, twice, and counted 0 stopped runs of 16 (``stall`` bench, tt, schematic). The last segment at ss_cold gave a code error of 0.031 LSB in 13.9 minutes of CPU, against about 16 minutes for a segment with the Icarus shim.
+
+XSPICE flip-flop delay of 1.25 ns
+---------------------------------
+
+The first XSPICE netlist of ``csdac_logic`` ran one clock behind the RTL whenever a test sampled its outputs 1.25 ns after the clock edge (``tests/test_logic_netlist.py``, before any bench used it). Every XSPICE delay defaults to 1 ns, and a flip-flop's output moves after its ``clk_delay`` plus its ``rise_delay`` or ``fall_delay``, so 249 ps of clock-to-Q became 1.25 ns. The flip-flops and gates now set every delay (249 ps plus 1 ps, and 1 ps a gate), and the netlist matches the RTL from reset and restarted at clocks 12, 44, 236 and 252 of slot 0.
+
+Weak cell from 0 V missed its first slot
+----------------------------------------
+
+With the refresh deck starting a cell from each rail at each end of the trim range, a weak cell (23.4 uA taken off CALB) with its hold node at 0 V ended its slot 0.886 LSB off at tt, against 0.25 LSB (``refresh``, schematic). The other five start-up cases were under 0.001 LSB. The loop wound up: in the 80 ns before the hold switch closes, the trim source at full drive (about 230 uA through ``xlimit``) charges CALB to about 2.9 V, the follower starves once HB reaches VDDA, and CALB then falls only with the weak cell's small deficit (about 1.5 uA into about 7 pF), so the hold node sat at VDDA for most of the slot. ``refresh_loop`` now senses the follower's current through a diode in its drain: a quarter copy (20 uA) works against 10 uA from the IBF mirror, and when the follower carries less than 40 uA the node ``windup`` rises and ``xcatch`` pulls CALB down. In normal operation ``windup`` sits at 0.08 to 0.11 V and ``xcatch`` leaks 0.16 pA at tt and 94 pA at ff_hot (about 0.00002 LSB). The worst start-up error is now 0.0087 LSB at tt, 0.0049 at ss_cold and 0.0137 at ff_hot (schematic array).

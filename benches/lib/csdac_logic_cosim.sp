@@ -4,26 +4,17 @@
 + HOLD9 HOLD10 HOLD11 HOLD12 HOLD13 HOLD14 HOLD15 HOLD16
 
 * input bridges
-* both thresholds sit at VDDD/2 because an input between them reads as X,
-* and Verilog takes 1 to X and X to 0 as two falling edges
+* both thresholds sit at VDDD/2, so no input ever reads as unknown
 ainput [%vd(CLKL VSS) %vd(RST_N VSS) %vd(D9 VSS) %vd(D8 VSS) %vd(D7 VSS) %vd(D6 VSS) %vd(D5 VSS)
 + %vd(D4 VSS) %vd(D3 VSS) %vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS)]
 + [clkl_bit rst_n_bit d9_bit d8_bit d7_bit d6_bit d5_bit d4_bit d3_bit d2_bit d1_bit d0_bit]
 + logic_input
 .model logic_input adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
-* logic model
-* ivlng maps the Verilog ports in declaration order, each most significant bit first
-* the output delay stands for the clock-to-Q time of the output flip-flops
-alogic [clkl_bit rst_n_bit d9_bit d8_bit d7_bit d6_bit d5_bit d4_bit d3_bit d2_bit d1_bit d0_bit]
-+ [t14_bit t13_bit t12_bit t11_bit t10_bit t9_bit t8_bit t7_bit t6_bit t5_bit t4_bit t3_bit t2_bit
-+ t1_bit t0_bit b5_bit b4_bit b3_bit b2_bit b1_bit b0_bit sel16_bit sel15_bit sel14_bit sel13_bit
-+ sel12_bit sel11_bit sel10_bit sel9_bit sel8_bit sel7_bit sel6_bit sel5_bit sel4_bit sel3_bit
-+ sel2_bit sel1_bit sel0_bit hold16_bit hold15_bit hold14_bit hold13_bit hold12_bit hold11_bit
-+ hold10_bit hold9_bit hold8_bit hold7_bit hold6_bit hold5_bit hold4_bit hold3_bit hold2_bit
-+ hold1_bit hold0_bit] logic_model
-.model logic_model d_cosim simulation="ivlng" delay=250p
-+ sim_args=["$ROOT/build/rtl/csdac_logic.vvp"]
+* logic
+* csdac_logic synthesised by yosys into XSPICE gates and flip-flops, which run in ngspice's own
+* event-driven kernel; the flip-flops' clock-to-q delay is 250 ps
+.include $ROOT/build/rtl/csdac_logic_gates.sp
 
 * output bridges
 * edges are set to 100 ps because the XSPICE default is 1 ns
