@@ -53,7 +53,7 @@ stall: deps build
 MISMATCH_SEED ?= 5
 MISMATCH_SAMPLES ?= 30
 MISMATCH_FLAGS ?=
-mismatch: deps
+mismatch: deps build
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) linearity --corner $$corner --samples $(MISMATCH_SAMPLES) \
 	    --seed $(MISMATCH_SEED) $(MISMATCH_FLAGS) -j 3 --out build/mismatch-$$corner > build/mismatch-$$corner.log; \
@@ -62,7 +62,7 @@ mismatch: deps
 
 # outside CI: one run at ss_cold with nominal devices, comparing the composed code table
 # with a loaded sweep of all 1024 codes in slot 16
-linearity-check: deps
+linearity-check: deps build
 	$(SIGNOFF) sim $(CONFIG) linearity_check --corner ss_cold -j 1 --out build/linearity-check
 
 MAGIC ?= magic

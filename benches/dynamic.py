@@ -143,6 +143,17 @@ def deck(env, holds, calb, segment, stop, slot=0):
     return text + "\n".join(lines + control) + "\n"
 
 
+def margins_deck(env):
+    """The margins deck, a schematic cell with bias and refresh_loop at both ends of its trim range.
+
+    The extracted array has no device probes, so the saturation margins of the main source and
+    both cascodes come from this deck, run beside the record at the same corner.
+    """
+    text = (spice.ROOT / "benches/margins.sp").read_text().replace("$ROOT", str(spice.ROOT))
+    title, body = text.split("\n", 1)
+    return env.preamble(title) + body
+
+
 def read_segment(folder, segment):
     """Expected codes, period averages and settled values of one segment, with its record columns."""
     time, columns = spice.table(folder / "record.txt", 4)
@@ -166,7 +177,8 @@ def main():
     segments = list(SEGMENTS.get(env.corner, SHORT_RECORD))
     stop = rising(LEAD + SEGMENT + LATENCY + 1) + 1e-9
     jobs = [(env.folder / f"segment{k}", "record", deck(env, holds, calb[static.SPARE], k, stop)) for k in segments]
-    spice.run_parallel(jobs)
+    logs = spice.run_parallel(jobs + [(env.folder / "margins", "margins", margins_deck(env))])
+    margins = spice.values(logs[-1], "sat_margin_")
 
     expected, averages, settled, power = [], [], [], []
     kick = end_of_sample = None
@@ -202,6 +214,8 @@ def main():
     slope = np.polyfit(expected, settled, 1)[0]
     print(f"lsb_ua = {slope / (2 * LOAD_OHM) * 1e6:.4f}")
     print(f"trim_hold_spread_mv = {(max(holds) - min(holds)) * 1e3:.2f}")
+    for name in ("main", "cascode_out", "cascode_cal"):
+        print(f"sat_margin_{name}_v = {margins[f'{name}_v']:.4f}")
 
 
 if __name__ == "__main__":

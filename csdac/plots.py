@@ -28,21 +28,20 @@ def spectrum(plt):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-110, 5)
-    axis.set_title(f"dynamic record, tt, schematic: SFDR {measure.sfdr_dbc(samples, dynamic.CYCLES):.1f} dBc")
+    axis.set_title(f"dynamic record, tt, extracted array: SFDR {measure.sfdr_dbc(samples, dynamic.CYCLES):.1f} dBc")
     _save(figure, [axis], "spectrum_tt.png")
 
 
 def linearity(plt):
     folder = RUNS / "linearity" / "tt_sample_1"
-    currents = np.loadtxt(folder / "elements.txt")
-    inl, dnl = measure.inl_dnl(measure.levels_from_elements(currents[:15], currents[15:]))
+    inl, dnl = measure.inl_dnl(np.loadtxt(folder / "levels.txt"))
     figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     axes[0].plot(inl, linewidth=0.8)
     axes[0].set_ylabel("INL (LSB)")
     axes[1].plot(dnl, linewidth=0.8)
     axes[1].set_ylabel("DNL (LSB)")
     axes[1].set_xlabel("code")
-    axes[0].set_title("linearity, tt mismatch sample 1, slot 16, schematic")
+    axes[0].set_title("loaded linearity, tt mismatch sample 1, slot 16, extracted array")
     _save(figure, axes, "linearity_tt.png")
 
 
@@ -52,10 +51,10 @@ def settling(plt):
     time, output = data[:, 0] * 1e9, data[:, 1] * 1e3
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(time, output, linewidth=0.8)
-    axis.set_xlim(39, 47)
+    axis.set_xlim(17, 25)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("OUTP - OUTN (mV)")
-    axis.set_title("full-scale step, ss_cold at 105 C, schematic")
+    axis.set_title("full-scale step, ss_cold at 105 C, extracted array")
     _save(figure, [axis], "settling_ss_cold.png")
 
 

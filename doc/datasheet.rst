@@ -55,7 +55,9 @@ Each cell is a main source of 225 uA (gate VBP) and a trim source of about 25 uA
 
 The refresh sequencer visits cells 0 to 15 and then the spare, one slot of 256 clocks each, so one refresh period is 4352 clocks (21.76 us at 200 MHz). During slot k, the spare's output cascode serves POS[k] and cell k's current flows into CALB, where the refresh loop sinks five times IREF through an NMOS mirror held by a regulated cascode and its clamping OTA. A PMOS source follower copies CALB onto the hold bus HB about 1 V higher, and the cell's hold switch joins HB to its hold node from clock 16 to clock 239 of the slot. The loop settles where the cell's current equals the reference, with a dominant time constant of about 35 ns set by 5.8 pF on CALB. The sequencer moves SEL and HOLD on the rising edge of CLK, with the new code, and at every slot boundary a cascode turns on 0.8 to 1.5 ns before the other turns off (``handover`` bench run with ``signoff sim`` at the three corners outside CI, schematic), so the handover settles within the sample period that it starts. In reset, the sequencer holds the state of slot 16, with every hold switch open and the spare on CALB.
 
-Position 15 feeds ``lsb_splitter``, 64 separate unit devices that divide the cell into 32, 16, 8, 4, 2 and 1 LSB and a dump unit, which goes to OUTN through a static switch pair.
+Position 15 feeds ``lsb_splitter``, 64 separate lv PMOS units of 16 um by 2.7 um that divide the cell into 32, 16, 8, 4, 2 and 1 LSB and a dump unit, which goes to OUTN through a static switch pair. The units run at low overdrive with at least 0.07 V of saturation margin at ss_cold, so the switch pairs' threshold mismatch does not reach the binary weights.
+
+The refresh loop has an anti-windup clamp: when the hold bus follower starves because CALB has run up (a cell starting from 0 V at the weak end of its trim range), a transistor pulls CALB down, so every cell is trimmed within its first slot from either rail.
 
 Characteristics
 ---------------

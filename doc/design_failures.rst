@@ -67,3 +67,18 @@ Weak cell from 0 V missed its first slot
 ----------------------------------------
 
 With the refresh deck starting a cell from each rail at each end of the trim range, a weak cell (23.4 uA taken off CALB) with its hold node at 0 V ended its slot 0.886 LSB off at tt, against 0.25 LSB (``refresh``, schematic). The other five start-up cases were under 0.001 LSB. The loop wound up: in the 80 ns before the hold switch closes, the trim source at full drive (about 230 uA through ``xlimit``) charges CALB to about 2.9 V, the follower starves once HB reaches VDDA, and CALB then falls only with the weak cell's small deficit (about 1.5 uA into about 7 pF), so the hold node sat at VDDA for most of the slot. ``refresh_loop`` now senses the follower's current through a diode in its drain: a quarter copy (20 uA) works against 10 uA from the IBF mirror, and when the follower carries less than 40 uA the node ``windup`` rises and ``xcatch`` pulls CALB down. In normal operation ``windup`` sits at 0.08 to 0.11 V and ``xcatch`` leaks 0.16 pA at tt and 94 pA at ff_hot (about 0.00002 LSB). The worst start-up error is now 0.0087 LSB at tt, 0.0049 at ss_cold and 0.0137 at ff_hot (schematic array).
+
+Splitter in triode, missed by the forced-output bench
+-----------------------------------------------------
+
+The first ``lsb_splitter`` used 4u/10u units (W/L 0.4). Their vdss of about 0.41 V was far above the 0.23 V that POS15 leaves over the COM nodes, so at ss_cold the least saturation margin was -0.150 V and each unit's current followed its COM node, which the switch pairs' threshold mismatch spreads. The old linearity bench forced OUTP and OUTN to 0.1 V and steered every element to OUTP, so it saw neither the output voltage nor the switch state. On the old splitter at ss_cold with CI's seed 1 (schematic), the loaded composed bench gives INL 0.343 LSB and DNL 0.117 LSB (the 31-to-32 step +0.117 LSB), where the forced method gave 0.115 and 0.188 LSB. The units are now 16u/2.7u (43 um2, W/L 5.9) with the VBS replica ``xbsr`` resized to match, the margin is 0.070 to 0.096 V at ss_cold, and the same seed gives INL 0.042 and DNL 0.022 LSB. The bench composes the code table from loaded element currents (50 ohm per side) and prints the forced figures beside it.
+
+Bias at a dead operating point in the trim sweep
+------------------------------------------------
+
+In 2 of about 50 trim decks of the rebuilt linearity bench (tt seed 1 slot 2, and tt sample 50025 slot 2), the first point of the DC sweep settled with VBN near 0 V and VBC near VDDA, so every cascode was off and the trim search found no zero crossing. An ``op`` at the same point gave the working solution. The trim decks now give the solver ``.nodeset`` values for VBC and VBN, sweep the hold bus downward, and fail the run if any cell's current is more than 10% off 250 uA. All 90 runs of the mismatch sweep then passed, sample 50025 among them. A second stable operating point of ``bias`` itself has not been checked in a transient from power-up.
+
+Slow DC sweeps of the loaded linearity bench
+--------------------------------------------
+
+The first loaded sweep flipped a thermometer driver from one code to the next, which made Newton fail and fall back to gmin stepping at 1 to 2 s a code (77 gmin steppings and 200 s at ff_hot). The sweep now moves one driver a step, walks the binary codes in Gray order, and passes a thermometer pair through the state with both switches on. On the extracted array the sweeps still took 2.5 to 5.8 minutes a run, so the decks now use KLU, which solved the slot 16 sweep in 85 s instead of 153 s (ss_cold at 3.6 V and 1.08 V) with the same currents to within reltol.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and then fixed. A second review of the plan added two cases (S1 and S2). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it. Runs are named by bench and printed figure, and every bench runs under ``signoff run signoff/csdac.toml`` in CI.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and then fixed. A second review of the plan added two cases (S1 and S2). The landed first cut was then reviewed by reading its netlists, benches and results with short runs of its own benches (L1 to L10), and the changed plan once more by reading (A1 to A5). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it. Runs are named by bench and printed figure. Every bench that holds a row runs under ``signoff run`` in CI, and those with none (``handover``, ``margins``, ``boundary``, ``stall``, ``linearity_check``) run outside CI through ``make`` or ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - With the hold node joined straight to CALB, CALB sits at the hold voltage, so at the low end of the trim range at ff_hot the main source reaches its knee and the calibration cascode goes into triode.
      - serious
      - A PMOS source follower in ``refresh_loop`` copies CALB onto the hold bus HB about 1 V higher, and the hold switch joins the hold node to HB. A MIM capacitor on CALB sets the dominant pole.
-     - ``refresh`` at ss_cold and ff_hot with the cell trimmed to both ends of its range prints ``sat_margin_main_v``, ``sat_margin_cascode_out_v`` and ``sat_margin_cascode_cal_v``; rows residual, startup and refresh_stability.
+     - ``margins`` (one schematic cell with ``bias`` and ``refresh_loop``) at every corner with the cell trimmed to both ends of its range prints ``sat_margin_main_v``, ``sat_margin_cascode_out_v`` and ``sat_margin_cascode_cal_v``; rows residual, startup and refresh_stability.
    * - R3
      - The model's terms (cell error, droop, swap step) are near 0.01 LSB, so the model's SFDR sits near 90 dBc while the transistor record is set by switching charge, swap charge and the VBC kick. The 3 dB agreement cannot close.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
    * - R4
      - A splitter branch written as one instance with m = n draws its width and length error once, which adds 0.2% a branch and takes DNL at the 31 to 32 step to 0.54 LSB.
      - moderate
-     - ``lsb_splitter`` holds 64 separate unit instances of 4 um by 10 um, one for each LSB. The 17 cells are 17 instances.
+     - ``lsb_splitter`` holds 64 separate unit instances of 16 um by 2.7 um, one for each LSB. The 17 cells are 17 instances.
      - ``linearity`` rows dnl and inl, 8 mismatch samples at each corner.
    * - R5
      - With one switch size for all 21 elements the binary COM nodes spread by 0.2 V and the dump unit sits near 0.1 V, which costs 0.08 to 0.13 LSB of DNL through the splitter's output conductance.
@@ -45,10 +45,85 @@ The plan was reviewed before design work by reading and hand calculation, from t
    * - S1
      - The residual and settling figures are meant for the extracted array, and a drawn coupling from HSW to the hold node, or the drawn capacitance of the position nodes, would be missed by a deck that holds one schematic cell.
      - moderate
-     - The ``refresh`` deck holds the whole ``cell_array`` with the other 16 cells on CALB, HB and their POS nodes, and the ``settling`` deck the whole DAC. Both still use the schematic array with estimated wire loads, because the array is not drawn yet.
-     - ``refresh`` and ``settling``. The extracted array is open in signoff/pending until ``cell_array`` is drawn.
+     - ``cell_array`` is drawn and extracted (C only), and every bench of ``signoff/csdac.toml`` simulates its extracted netlist. The ``refresh`` deck holds the whole array with the other 16 cells on CALB, HB and their POS nodes, and the ``settling`` deck the whole DAC.
+     - ``refresh`` (rows residual and startup) and ``settling``, on the extracted array; ``signoff/cell_array.toml`` holds the residual row on the extracted array alone.
    * - S2
      - The linearity bench measured each element fed by its own cell, which is the state of slot 16 only, so a swapped CGS line or an error of the spare in service would pass.
      - moderate
      - ``linearity`` measures every element current in each of the 17 slot states, with the spare standing in at position k in slot k (through the splitter for k = 15), and judges the worst DNL and INL over all of them.
      - ``linearity`` rows dnl and inl, with ``dnl_slot16_lsb`` (every cell in its own position) printed beside the worst.
+   * - L1
+     - The splitter's 4u/10u units ran in triode (Vsd 0.235 V against a vdss of 0.375 V at ss_cold), so the switch pairs' threshold mismatch moved each binary weight, and the sigma of the DNL at the 31-to-32 step was 0.24 LSB at ss_cold.
+     - serious
+     - Units of 16u/2.7u (43 um2, W/L 5.9) with the VBS replica ``xbsr`` resized to match. The least margin is 0.070 to 0.096 V at ss_cold, 0.234 to 0.262 V at tt and 0.414 to 0.442 V at ff_hot.
+     - ``linearity`` prints ``splitter_margin_v`` and ``dnl_31_32_lsb``; ``make mismatch`` (30 samples a corner, seed 5, outside CI) gave a sigma of the 31-to-32 DNL of 0.035 (tt), 0.042 (ss_cold) and 0.031 LSB (ff_hot) against 0.125 LSB; rows dnl and inl.
+   * - L2
+     - The linearity bench forced OUTP and OUTN to 0.1 V and steered every element to OUTP, so neither the switch state nor the output voltage counted; a loaded sweep gave up to 0.43 LSB of INL where the bench gave 0.21.
+     - serious
+     - The code table is composed from element currents measured with 50 ohm per side: each thermometer position's current in both switch states as a line in its output voltage, and the binary segment swept over its 64 codes at three thermometer levels, scaled by the current that feeds it in each slot. The forced figures are printed beside the loaded ones.
+     - ``linearity`` rows dnl and inl, with ``dnl_forced_lsb`` and ``inl_forced_lsb``; ``make linearity-check`` compares the composed table with a loaded sweep of all 1024 codes in slot 16 (largest difference 0.0001 LSB at ss_cold, nominal devices, schematic array).
+   * - L3
+     - The noise that each refresh samples onto a hold node had no figure, and flicker noise was not in the residual budget.
+     - serious
+     - A ``.noise`` run of the closed loop (cell 0 in its slot, hold switch closed, flicker included) integrates the hold-node noise from 1 kHz to 1 GHz and refers it to the cell current through the trim source's 1/gm. The kit's rhigh and rppd resistors were first shown to make thermal and flicker noise in ``.noise`` (rppd: 8.065e-9 V/rtHz against 8.065e-9 from 4kTR).
+     - ``stability`` prints ``refresh_noise_lsb``, the worst of nominal trim and both trim ends, an estimate from ``.noise``: 0.0087 LSB rms at tt, 0.0083 at ss_cold, 0.0091 at ff_hot, against 0.02 LSB in the residual budget.
+   * - L4
+     - Start-up was shown only at nominal trim, and a weak cell's loop is five times slower.
+     - moderate
+     - The ``refresh`` deck starts cells from 0 V and from VDDA at both ends of the trim range (plus and minus 23.4 uA at CALB). This showed a windup of the loop (see the design failures), now fixed by an anti-windup clamp on CALB in ``refresh_loop``.
+     - ``refresh`` row startup, the worst of six cases (``startup_nominal_lsb`` and ``startup_trim_lsb`` printed beside it).
+   * - L5
+     - The linearity bench drove the cascode and hold-switch gates from behavioural sources in place of ``cell_control``.
+     - moderate
+     - Every gate is wired, for each slot state, to the VBC or VDDA net that ``cell_control`` connects it to; 17 ``cell_control`` instances cost about 200 ms a DC point against 10 to 20 ms.
+     - ``linearity`` rows dnl and inl.
+   * - L6
+     - The stability bench copied the reference sink into the deck, so a change of ``refresh_loop`` would not reach the clamp_stability row.
+     - moderate
+     - ``reference_sink`` is a leaf subcircuit used by ``refresh_loop`` and by the stability deck. Its clamp output and cascode gate are separate ports, which ``refresh_loop`` joins and the deck opens.
+     - ``stability`` row clamp_stability.
+   * - L7
+     - The settling deck started with every logic output low, so the spare had no path at the operating point, and a run took 8.5 to 8.9 minutes.
+     - moderate
+     - The deck starts in the reset state (slot 16) by ``.ic`` with every hold switch closed onto HB at the operating point, enters slot 0 at 8.5 ns and steps the code at 18.5 ns, and stops at 24.5 ns. The post script fails the run unless the step falls in slot 0.
+     - ``settling`` row settling (3 minutes a run on the extracted array).
+   * - L8
+     - On a fresh machine ``make test`` stopped with no pytest.
+     - moderate
+     - ``make test`` and ``make signoff`` both install their Python packages first (``make deps``).
+     - ``.ci/run`` from an empty HOME in a fresh clone, which calls ``make test``.
+   * - L9
+     - CI took 32.2 minutes on 8 cores before the extracted array, and about 240 CPU-minutes, past a 2-core machine's limit.
+     - moderate
+     - ss_cold and ff_hot run only the record segment that holds the slot boundary, the record's pre-roll is 0.2 us, the linearity and refresh decks use KLU, and the two configurations run side by side. Every bench's runs and CPU-minutes are in the README.
+     - The README's table from the final CI run.
+   * - L10
+     - The Icarus co-simulation shim could lose a wake-up and stop a whole-DAC run for good (3 of 8 starts of one deck).
+     - serious
+     - ``csdac_logic`` is synthesised by Yosys into XSPICE gates and flip-flops that run in ngspice's own kernel on one thread; a record segment starts every flip-flop at its own clock's state. ``tests/test_logic_netlist.py`` checks the netlist against the RTL in Icarus from reset and restarted at four clocks.
+     - ``make stall``: 0 of 16 starts of the last segment's deck stopped (tt, outside CI); the ``dynamic`` and ``settling`` benches in CI.
+   * - A1
+     - The refresh, stability and settling decks were never timed on the extracted array.
+     - moderate
+     - Each was timed on the extracted array and its ``minutes`` set with margin: refresh 2.4 to 3 minutes a run (limit 10), stability about 2 (limit 5), settling about 3 (limit 10).
+     - The README's table of runs and CPU-minutes.
+   * - A2
+     - The extracted array renumbers devices, so the refresh deck's device probes would void its runs, and deleting the array's wire loads dropped the POS wiring outside it.
+     - moderate
+     - The refresh deck probes labelled nodes only (hold, S and trim of every cell are labelled in the array's top cell). The saturation margins come from the ``margins`` deck, a schematic cell with ``bias`` and ``refresh_loop``, which the ``dynamic`` bench runs beside its record. The POS, CALB and HB wiring outside the array is estimated in ``csdac_analog.sp``.
+     - Rows residual, startup and settling; ``dynamic`` prints ``sat_margin_main_v``, ``sat_margin_cascode_out_v`` and ``sat_margin_cascode_cal_v``.
+   * - A3
+     - A larger splitter unit raises the POS15 to VBS capacitance, so the slot-15 handover, when the spare takes over POS15, could move every binary weight at once.
+     - moderate
+     - Units of 43 um2 at W/L 5.9 keep the 31-to-32 sigma within budget (L1). The handover at POS15 was simulated once across the 14-to-15 and 15-to-16 boundaries.
+     - ``make boundary`` (outside CI), which runs the record's last segment with the sequencer in slots 14 and 15.
+   * - A4
+     - A loaded code sweep in all 17 slot states is some 17,000 DC solutions and would time out.
+     - serious
+     - The table is composed from far fewer solutions (L2): 17 small trim decks, one loaded pattern sweep of 263 points in slot 16, and the spare's current at each position.
+     - ``linearity``, 2.5 to 5.8 minutes a run on the extracted array before KLU; ``make linearity-check``.
+   * - A5
+     - The plan's bench minutes summed to about 340 CPU-minutes, past 30 minutes on 8 cores and past a 2-core machine's limit.
+     - serious
+     - As L9. Circuit faults are aimed at the stability deck, the layout fault at LVS.
+     - The README's table from the final CI run.
