@@ -1,7 +1,7 @@
 csdac datasheet
 ===============
 
-csdac is a 10-bit, 200 MS/s current-steering DAC on IHP SG13G2 with analog background self-calibration. It sources 0 to 4 mA into each of OUTP and OUTN, so IOUTP + IOUTN = 4 mA for every code, and code 1023 puts full scale on OUTP. The calibration trims each of the 17 current cells in turn against the reference while the DAC runs, and a spare cell stands in for the cell under trim, so the output never loses a cell.
+csdac is a 10-bit, 200 MS/s current-steering DAC on IHP SG13G2 with analog background self-calibration, delivered with its cell array drawn and extracted. It sources 0 to 4 mA into each of OUTP and OUTN, so IOUTP + IOUTN = 4 mA for every code, and code 1023 puts full scale on OUTP. The calibration trims each of the 17 current cells in turn against the reference while the DAC runs, and a spare cell stands in for the cell under trim, so the output never loses a cell.
 
 Pins
 ----
@@ -62,7 +62,7 @@ The refresh loop has an anti-windup clamp: when the hold bus follower starves be
 Characteristics
 ---------------
 
-Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), from schematic simulation with estimated wire loads, in the sign-off run of CI (``signoff run signoff/csdac.toml``). DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, with each cell's droop added at its age in the refresh period.
+Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on commit a8cceaa (``signoff run signoff/csdac.toml``). Every bench simulates the extracted layout of ``cell_array`` (C only), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
 
 .. list-table::
    :header-rows: 1
@@ -84,36 +84,44 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 4 mA (LSB 3.906 uA)
      -
    * - DNL after calibration
-     - ss_cold, sample 1
-     - 0.465 LSB (0.463 LSB before)
+     - ss_cold, sample 5
+     - 0.078 LSB (0.11 to 0.27 LSB before, over all runs)
      - 0.5 LSB
    * - INL after calibration
-     - ss_cold, sample 1
-     - 0.281 LSB (0.573 LSB before)
+     - ss_cold, sample 5
+     - 0.069 LSB (0.10 to 0.21 LSB before, over all runs)
      - 1 LSB
    * - Residual cell error after one refresh period
      - 105 C, one-slot transient and hold-node leakage
-     - 0.0025 LSB
+     - 0.0020 LSB
      - 0.25 LSB
    * - Cell error after its first slot
-     - hold node from 0 V or from VDDA
-     - 0.0009 LSB
+     - hold node from 0 V or VDDA, nominal trim and both trim ends
+     - 0.0077 LSB
      - 0.25 LSB
+   * - Calibration noise on a cell
+     - estimate from ``.noise`` of the closed loop, flicker included
+     - 0.0091 LSB rms
+     -
    * - Full-scale settling to 0.5 LSB
      - ss_cold at -40 C and 105 C, 50 ohm and 2 pF per side
-     - 2.81 ns
+     - 2.80 ns
      - 4 ns
    * - SFDR, 10.16 MHz
      - tt, 256 samples with a slot boundary at clock 256
-     - 70.8 dBc
+     - 72.4 dBc
      - 60 dBc
    * - Code error of every settled sample
-     - tt, 256 samples / ss_cold and ff_hot, 64 samples across the boundary
-     - 0.101 LSB / 0.276 LSB
+     - tt, 256 samples / ss_cold and ff_hot, 32 samples across the boundary
+     - 0.019 LSB / 0.029 LSB
      - 0.5 / 1 LSB
+   * - Code error at the slot 14-to-15 and 15-to-16 boundaries
+     - tt, one run each outside CI (``make boundary``)
+     - 0.34 / 0.73 LSB, one sample each
+     -
    * - Power
      - tt (ss_cold, ff_hot), during the record
-     - 17.4 mW (15.8, 19.1)
+     - 17.5 mW (15.9, 19.1)
      - 40 mW
    * - Phase margin, clamp loop
      - every corner
@@ -121,14 +129,95 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 60 deg
    * - Phase margin, refresh loop
      - every corner
-     - 72.4 deg
+     - 70.9 deg
      - 60 deg
    * - Refresh period
      - 17 slots of 256 clocks
      - 21.76 us
      -
+   * - Area of ``cell_array``
+     - drawn, 476.5 um by 87.0 um
+     - 41,461 um2
+     -
 
-SFDR, code error and power come from the dynamic bench's record of the whole DAC with the sequencer running, run as segments side by side (see the README). Noise is not characterised yet. ngspice's devices are silent in transient, so it would be an estimate from ``.noise``.
+SFDR, code error and power come from the dynamic bench's record of the whole DAC with the sequencer running, run as segments side by side (see the README). ngspice's devices are silent in transient, so the calibration noise is an estimate from ``.noise``: the closed refresh loop's hold-node noise is integrated from 1 kHz to 1 GHz, which the opening hold switch freezes on the hold capacitor, and referred to the cell current through the trim source's transconductance. It is 0.0087 LSB rms at tt, 0.0083 at ss_cold and 0.0091 at ff_hot, each the worst of nominal trim and both trim ends, against 0.02 LSB in the residual budget.
+
+At the slot-15 boundaries the spare takes over or gives back POS15, the splitter's input, and the handover's charge on POS15 settles through the splitter with a time constant of a few ns, so the sample read at the boundary carries an error of 0.34 LSB (into slot 15) and 0.73 LSB (into slot 16) at tt, once in each refresh period. The thermometer positions settle within the sample (0.019 LSB in the record, which crosses the 0-to-1 boundary). This is recorded as open in the design review (A3).
+
+Mismatch sweep
+--------------
+
+The linearity bench was run with 30 samples at each corner on seed 5, which CI does not use (``make mismatch``, schematic array, outside CI). Every run met both limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of DNL, 31 to 32
+     - Worst DNL
+     - Worst INL
+     - Splitter saturation margin
+   * - tt
+     - 0.035 LSB
+     - 0.081 LSB
+     - 0.060 LSB
+     - 0.234 to 0.262 V
+   * - ss_cold
+     - 0.042 LSB
+     - 0.109 LSB
+     - 0.085 LSB
+     - 0.070 to 0.096 V
+   * - ff_hot
+     - 0.031 LSB
+     - 0.069 LSB
+     - 0.059 LSB
+     - 0.414 to 0.442 V
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings that the supply and temperature ranges allow, with nominal devices (``signoff sim``): slow process, cold, VDDA 3.6 V and VDDD 1.08 V; fast process, hot, VDDA 3.0 V and VDDD 1.08 V; and typical transistors with the kit's resistors and capacitors at wcs and at bcs (``benches/crossings.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (blocks)
+     - ss_cold, 3.6 V, 1.08 V
+     - ff_hot, 3.0 V, 1.08 V
+     - tt, passives wcs / bcs
+   * - refresh (cells, refresh loop, bias)
+     - residual 0.016, startup 0.020 LSB
+     - residual 0.0077, startup 0.0082 LSB
+     - residual 0.0092, startup 0.0087 LSB (both)
+   * - stability (clamp and refresh loops)
+     - 85.2 / 73.9 deg
+     - 84.5 / 70.2 deg
+     - 84.9 / 73.6 and 84.3 / 70.8 deg
+   * - margins (main source, cascodes)
+     - 0.55 / 1.25 / 0.49 V
+     - 0.22 / 0.81 / 0.32 V
+     - 0.40 / 1.03 / 0.46 V (both)
+   * - linearity (splitter, switch pairs, drivers)
+     - INL 0.021, DNL 0.002 LSB, splitter margin 0.097 V
+     - INL 0.009, DNL 0.007 LSB, splitter margin 0.228 V
+     - INL 0.008, DNL 0.003 LSB, splitter margin 0.26 V (both)
+   * - settling (clock buffer, latches, drivers, switches)
+     - 2.80 ns
+     - 2.69 ns
+     - 2.70 / 2.69 ns
+   * - handover (cell_control)
+     - overlap 0.85 to 1.70 ns over both crossings
+     - (run on the first cut, unchanged since)
+     - no kit passives
+
+The refresh, stability and margins runs at the crossings used the schematic array, before the array was drawn, the linearity and settling runs the extracted array, and the handover runs were made on the first cut. Each settling figure is the worse of the row's two temperatures, -40 C and 105 C. No block stopped working or missed a row at any crossing.
+
+Layout
+------
+
+``cell_array`` is drawn by one Magic Tcl script (``layout/cell_array.tcl``) from the kit's device generators and built into ``build/layout`` by ``make``. The main sources are two rows of 17 halves of five 10 um by 4 um units: half A of cell k sits in the lower row at column k and half B in the upper row at column 16 - k, so every cell's centroid lies at the array's centre, with dummy units at both ends of each row and a row of dummies above and below. Each hold capacitor sits beside its own cell's trim source. The hold-switch gates leave upwards and the hold node is reached from below, so no fast line runs beside a hold node (0.16 fF from HSW and 0.21 fF from HSWB to a hold node, against about 2 pF). HB runs along the top and CALB along the bottom, and every cell reaches each through the same stub. The spare's output cascode for position k sits in column k beside cell k's own. The hold, S and trim nodes of every cell are labelled in the top cell, so the benches probe them on the extracted netlist. ``signoff/cell_array.toml`` gives zero DRC errors in the kit's KLayout deck and an LVS match.
+
+.. image:: cell_array_layout.png
 
 Changes from the 14-bit original
 --------------------------------
@@ -144,7 +233,7 @@ The design follows the calibrated 14-bit 100 MS/s DAC described in "A current-st
 Plots
 -----
 
-The plots come from the CI sign-off run on the schematic: the spectrum of the ``dynamic`` record at tt, ``linearity`` at tt for mismatch sample 1 in slot 16, and ``settling`` at ss_cold and 105 C.
+The plots come from the CI sign-off run with the extracted array: the spectrum of the ``dynamic`` record at tt, the loaded ``linearity`` at tt for mismatch sample 1 in slot 16, and ``settling`` at ss_cold and 105 C.
 
 .. image:: spectrum_tt.png
 

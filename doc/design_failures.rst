@@ -82,3 +82,8 @@ Slow DC sweeps of the loaded linearity bench
 --------------------------------------------
 
 The first loaded sweep flipped a thermometer driver from one code to the next, which made Newton fail and fall back to gmin stepping at 1 to 2 s a code (77 gmin steppings and 200 s at ff_hot). The sweep now moves one driver a step, walks the binary codes in Gray order, and passes a thermometer pair through the state with both switches on. On the extracted array the sweeps still took 2.5 to 5.8 minutes a run, so the decks now use KLU, which solved the slot 16 sweep in 85 s instead of 153 s (ss_cold at 3.6 V and 1.08 V) with the same currents to within reltol.
+
+Slow handover at the splitter's input
+-------------------------------------
+
+The record's last segment run with the sequencer in slot 14 and in slot 15 (``make boundary``, tt, extracted array, outside CI) read one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary, where the spare takes over or gives back POS15, the input of ``lsb_splitter``. The following samples carry up to 0.12 LSB, which decays over some ten samples. At a thermometer position the handover's charge leaves through the 50 ohm load within the sample. At POS15 it lands on the splitter's source node, about 13 pF of unit gate and junction capacitance partly coupled to VBS, which relaxes through the units' total transconductance (a few ns) and through the VBS replica (about 100 ns). The error is within the function row's 1 LSB but over function_typical's 0.5 LSB, and it happens once in each refresh period at each of the two boundaries. It is not fixed yet. The candidates are a lower-impedance VBS with more decoupling to VDDD, and a shorter cascode overlap at position 15 alone.

@@ -115,8 +115,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
    * - A3
      - A larger splitter unit raises the POS15 to VBS capacitance, so the slot-15 handover, when the spare takes over POS15, could move every binary weight at once.
      - moderate
-     - Units of 43 um2 at W/L 5.9 keep the 31-to-32 sigma within budget (L1). The handover at POS15 was simulated once across the 14-to-15 and 15-to-16 boundaries.
-     - ``make boundary`` (outside CI), which runs the record's last segment with the sequencer in slots 14 and 15.
+     - Units of 43 um2 at W/L 5.9 keep the 31-to-32 sigma within budget (L1). Open: the handover at POS15, simulated once, leaves one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary (tt), against 0.019 LSB at the 0-to-1 boundary of the record, because the handover's charge on POS15 settles through the splitter in a few ns. No fix is made yet.
+     - ``make boundary`` (outside CI), which runs the record's last segment with the sequencer in slots 14 and 15; the function rows' record crosses only the 0-to-1 boundary.
    * - A4
      - A loaded code sweep in all 17 slot states is some 17,000 DC solutions and would time out.
      - serious

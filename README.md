@@ -1,84 +1,123 @@
 # csdac
 
-csdac is a 10-bit, 200 MS/s current-steering DAC with analog background self-calibration, delivered as hard IP on IHP SG13G2 for an industrial motor-control chip. It drives 4 mA full scale into 50 ohm on each of OUTP and OUTN. Seventeen floating sg13_hv PMOS cascode cells of 64 LSB each feed the output: 15 form the 4-bit thermometer segment, one feeds a 6-bit binary splitter, and a spare stands in at the position of whichever cell is being refreshed. A refresh loop compares each cell in turn with the reference current and rewrites the trim voltage held on the cell's MOS capacitor, one slot of 256 clocks a cell, while the output never loses a cell. Latches, drivers and switches are sg13_lv devices on 1.2 V, and the cells, loop and bias run on 3.3 V.
+csdac is a 10-bit, 200 MS/s current-steering DAC with analog background self-calibration, delivered as hard IP on IHP SG13G2 for an industrial motor-control chip. It drives 4 mA full scale into 50 ohm on each of OUTP and OUTN. Seventeen floating sg13_hv PMOS cascode cells of 64 LSB each feed the output: 15 form the 4-bit thermometer segment, one feeds a 6-bit binary splitter, and a spare stands in at the position of whichever cell is being refreshed. A refresh loop compares each cell in turn with the reference current and rewrites the trim voltage held on the cell's MOS capacitor, one slot of 256 clocks a cell, while the output never loses a cell. Latches, drivers and switches are sg13_lv devices on 1.2 V, and the cells, loop and bias run on 3.3 V. The 17 cells and their hold capacitors (`cell_array`) are drawn in common centroid and extracted; the other blocks are schematics with estimated wire loads.
 
 ```
  D[9:0] ─► csdac_logic ──T[14:0],B[5:0]──► ccl_latch ─► lowcross_driver ─► switch_pair ─► OUTP / OUTN
   CLK ──┬► (input register, decoder,         ▲ CLKI                           ▲ POS[14:0]     ▲ COMB[5:0]
         │   refresh_sequencer)               │                                │               lsb_splitter
         └► clock_buffer ─────────────────────┘                                │               ▲ POS[15]
-              SEL[16:0], HOLD[16:0] ─► cell_control ─► cell_array (16 floating_cell + spare_cell)
+              SEL[16:0], HOLD[16:0] ─► cell_control ─► cell_array (drawn: 16 cells + spare, hold capacitors)
   IREF ─► bias ──VBP,VBC,VBS─────────────────────────────────────────────────────┘  CALB │ HB
-                 └─VBN,VREFD,IBOTA,IBF─► refresh_loop (sink, clamp_ota, follower) ◄─────┘
+                 └─VBN,VREFD,IBOTA,IBF─► refresh_loop (reference_sink, clamp_ota, follower) ◄┘
 ```
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone on 2026-12-20 (`signoff run signoff/csdac.toml`, 8 cores), which ended in SIGNOFF OPEN with every implemented row met. That run was made on commit 4f50d2c, and an earlier run on commit 445aeed gave the same figures; the commit after 4f50d2c changes only documents. All figures come from schematic simulation with estimated wire loads. No block is drawn yet, so nothing here is from an extracted layout, and the model does not exist yet. Worst case over the corners tt, ss_cold and ff_hot and, for DNL and INL, over 8 fixed-seed mismatch samples at each corner and all 17 slot states.
+Figures from `bash .ci/run` in a clean clone of commit a8cceaa on 2026-12-20 (8 cores, empty HOME); the commit after it changes only documents and plots. Both configurations ended in SIGNOFF OPEN with every implemented row met. `cell_array` is its extracted layout (C only) in every bench, and the other blocks are schematics with estimated wire loads, which is why the sign-off tool labels the rows "met on the schematic". Worst case over the corners tt, ss_cold and ff_hot and, for DNL and INL, over 8 fixed-seed mismatch samples at each corner and all 17 slot states.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.465 LSB (0.463 before calibration) | ss_cold, sample 1 | met, schematic |
-| inl | at most 1 LSB | 0.281 LSB (0.573 before calibration) | ss_cold, sample 1 | met, schematic |
-| residual | at most 0.25 LSB | 0.0025 LSB | ss_cold at 105 C | met, schematic |
-| startup | at most 0.25 LSB | 0.0009 LSB | ss_cold | met, schematic |
-| settling | at most 4 ns | 2.81 ns | ss_cold at 105 C | met, schematic |
-| sfdr | at least 60 dBc | 70.8 dBc | tt | met, schematic |
-| power | at most 40 mW | 17.4 mW (15.8 at ss_cold, 19.1 at ff_hot) | tt | met, schematic |
-| function_typical | at most 0.5 LSB | 0.101 LSB | tt, 256 samples | met, schematic |
-| function | at most 1 LSB | 0.276 LSB | ss_cold, 64 samples | met, schematic |
-| clamp_stability | at least 60 deg | 84.0 deg | ff_hot | met, schematic |
-| refresh_stability | at least 60 deg | 72.4 deg | ss_cold | met, schematic |
+| dnl | at most 0.5 LSB | 0.078 LSB (0.11 to 0.27 before calibration) | ss_cold, sample 5 | extracted array, loaded outputs |
+| inl | at most 1 LSB | 0.069 LSB (0.10 to 0.21 before calibration) | ss_cold, sample 5 | extracted array, loaded outputs |
+| residual | at most 0.25 LSB | 0.0020 LSB | ff_hot at 105 C | extracted array |
+| startup | at most 0.25 LSB | 0.0077 LSB | ff_hot, worst of six starts | extracted array |
+| settling | at most 4 ns | 2.80 ns | ss_cold at 105 C | extracted array |
+| sfdr | at least 60 dBc | 72.4 dBc | tt | extracted array |
+| power | at most 40 mW | 17.5 mW (15.9 at ss_cold, 19.1 at ff_hot) | tt | extracted array |
+| function_typical | at most 0.5 LSB | 0.019 LSB | tt, 256 samples | extracted array |
+| function | at most 1 LSB | 0.029 LSB | ss_cold, 32 samples across the boundary | extracted array |
+| clamp_stability | at least 60 deg | 84.0 deg | ff_hot | extracted array |
+| refresh_stability | at least 60 deg | 70.9 deg | ss_cold | extracted array |
+| cell_array: residual | at most 0.25 LSB | 0.0020 LSB | ff_hot at 105 C | extracted array, `signoff/cell_array.toml` |
 | model_sfdr (stretch) | at least 66 dBc | none | | the model comes later |
 | model_record (stretch), goal model_agreement_db | within 3 dB of sfdr | none | | the model comes later |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | none | | the logic bench and flow come later |
 
-Rows and parts not met or not built yet are listed in `signoff/pending`, which CI prints. The linearity bench holds the static blocks at DC, with the cascode and hold-switch gates at the levels that `cell_control` drives (VBC on, VDDA off) from bench sources, and the trim search finds each cell's hold voltage by a DC sweep of the hold bus to the point where its current equals the reference sink's.
+`signoff/cell_array.toml` signs off the drawn array: zero DRC errors in the kit's KLayout deck, an LVS match and the planted layout fault caught by LVS. Its residual row is met on the extracted array but stays open, because the refresh deck also holds `bias`, `cell_control` and `refresh_loop`, which are not drawn yet. Rows and parts not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The dynamic bench runs the whole DAC, every block as transistors and `csdac_logic` co-simulated in Icarus, on the 272-clock record of the SFDR row (16 lead-in clocks, then 256 samples, with the slot boundary at clock 256). One such run takes about 18 s a clock period on one thread, so the record runs as eight segments of 32 samples side by side, one ngspice run each. Each segment starts the logic at its own clock of slot 0 through the bench wrapper `benches/lib/csdac_logic_restart.sv` (checked against the logic run from reset by `make test`), sets the select and hold nodes of that state by `.ic`, holds the clock for 0.5 us while the bias settles, and replays four codes before its first sample. Slow nodes therefore start each segment from the operating point, not from where the previous segment left them. In the CI record at tt the settled errors of the first and last sample of each segment are within 0.092 LSB, against 0.101 LSB over the whole record. ss_cold and ff_hot run the last two segments, which hold the slot boundary, so the function row is judged on 64 samples there.
+Beside the rows the benches print the review's figures, all from the same CI run:
 
-Beside the rows the benches print the review's figures. The least saturation margin with a cell trimmed to either end of its range is 0.22 V on the main source, 0.66 V on the output cascode and 0.31 V on the calibration cascode (`refresh`, ff_hot and ss_cold, against 0.15 V needed). The switch-pair COM nodes sit at 0.61 to 0.82 V over all corners and samples, within 34 mV of each other at one corner (`linearity`, `com_*_v`). At the slot boundary VBC moves by at most 3.31 to 3.56 mV within the first sample period and is 3.08 to 3.40 mV away at its end (`dynamic`, `vbc_kick_mv` and `vbc_after_sample_mv`), a little over the plan's 3 mV aim; that sample's settled error is within the function rows.
+| Figure | Value | Bench |
+|---|---|---|
+| least saturation margin, main source, output and calibration cascodes, cell at either end of its trim range | 0.22, 0.66 and 0.31 V (0.15 V needed) | `dynamic` (the `margins` deck, schematic cell) |
+| least saturation margin of the splitter units | 0.075 V at ss_cold, 0.43 V at ff_hot | `linearity` |
+| DNL at the 31-to-32 step | -0.030 to 0.065 LSB | `linearity` |
+| DNL and INL by the old forced-output method | at most 0.066 and 0.049 LSB | `linearity` |
+| switch-pair COM nodes | 0.62 to 0.82 V over corners and samples | `linearity` |
+| VBC at the slot boundary, largest move in the first sample and left at its end | 2.69 to 2.89 mV and 2.45 to 2.66 mV | `dynamic` |
+| noise a refresh leaves on a cell, an estimate from `.noise` with flicker noise | at most 0.0091 LSB rms (ff_hot, strong end of the trim) | `stability` |
+
+### Mismatch sweep
+
+`make mismatch` runs the linearity bench with 30 samples at each corner on seed 5, which CI does not use. It was run once, outside CI, on the schematic array (`MISMATCH_FLAGS=--schematic`, about three times faster than the extracted one and equal to it at DC to 4 digits). Every one of the 90 runs met both rows.
+
+| Corner | Sigma of the DNL at the 31-to-32 step | Worst DNL | Worst INL | Splitter margin |
+|---|---|---|---|---|
+| tt | 0.035 LSB | 0.081 LSB | 0.060 LSB | 0.234 to 0.262 V |
+| ss_cold | 0.042 LSB | 0.109 LSB | 0.085 LSB | 0.070 to 0.096 V |
+| ff_hot | 0.031 LSB | 0.069 LSB | 0.059 LSB | 0.414 to 0.442 V |
+
+The sigma must be at most 0.125 LSB. `make linearity-check` compares the composed code table with a loaded sweep of all 1024 codes in slot 16: at ss_cold with nominal devices on the extracted array the two differ by at most 0.0001 LSB (8.9 minutes, outside CI).
+
+### Runs outside CI
+
+| Target | What it showed |
+|---|---|
+| `make stall` | the last record segment's deck started eight times side by side, twice, with the logic as XSPICE gates: 0 of 16 runs stopped (tt) |
+| `make boundary` | the record's last segment with the sequencer in slot 14 and in slot 15 (tt): one sample at the 14-to-15 boundary is 0.34 LSB off and one at the 15-to-16 boundary 0.73 LSB, every other sample within 0.12 LSB. The spare takes over or gives back POS15 there, and the handover's charge on POS15 settles through the splitter with a time constant of a few ns. This is within the function row's 1 LSB and over function_typical's 0.5 LSB, whose record crosses only the 0-to-1 boundary, and it is open (see the design review, A3) |
+| crossed corners | every block's shortest bench at ss_cold with VDDA 3.6 V and VDDD 1.08 V, at ff_hot with VDDA 3.0 V and VDDD 1.08 V, and (refresh, stability, margins) at tt with the passives at wcs and at bcs (`benches/crossings.toml`): every row met, see the datasheet |
 
 ### Run times
 
-Measured in the CI run above on this 8-core machine, each ngspice run on one thread, with signoff running eight benches at a time and the dynamic bench its own segments beside them, so up to 13 runs shared the 8 cores. The aim is 30 minutes for the whole of CI.
+Measured in the CI run above, each ngspice run on one thread, with the two configurations and their benches side by side on 8 cores. CPU-minutes are the summed wall time of every ngspice run; up to 14 runs shared the 8 cores, so they are an upper bound. In a run of the dynamic bench alone at tt, outside CI, the trim search and the eight segments used 146 CPU-minutes.
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| linearity (trim search, element currents in 17 slot states, droop, pre-calibration) | 3 corners x 8 samples | 1.3 to 1.7 |
-| refresh | 6 | 0.9 to 1.1 |
-| settling | 2 | 8.5 to 8.9 |
-| stability | 3 | 0.3 to 0.5 |
-| dynamic (trim search, then the record's segments side by side) | 3 (tt with 8 segments, ss_cold and ff_hot with 2) | 24.5 to 26.8 |
+| Bench | Runs | Minutes a run | CPU-minutes |
+|---|---|---|---|
+| linearity (17 trim decks, loaded pattern sweep in slot 16, forced check) | 3 corners x 8 samples | 2.0 to 4.0 | 67 |
+| refresh | 6 (3 corners, each also at 105 C) | 2.2 to 2.4 | 14 |
+| settling | 2 (ss_cold at -40 and 105 C) | 4.5 | 9 |
+| stability (with the `.noise` estimate) | 3 | 2.3 to 4.5 | 10 |
+| dynamic (trim search, margins deck, record segments side by side) | 3 (tt with 8 segments, ss_cold and ff_hot with 1) | 22.8 to 25.2 | 234 |
+| fault `circuit_calb_cap` (stability at 3 corners) | 3 | 1.1 to 2.6 | 6 |
+| `signoff/cell_array.toml` (DRC, LVS, extraction, refresh at 3 corners, layout fault) | 1 | 5 | 10 |
 
-The whole of `.ci/run` took 32.2 minutes (1934 s), set by the dynamic bench, just over the aim. In a run of the dynamic bench alone at tt, outside CI, the trim search and the eight segments took 18 minutes.
+The whole of `.ci/run` took 39.3 minutes (2359 s), over the 30-minute aim. The time goes to the typical-corner record: 256 samples of the whole DAC on transistors cost about 26 s of CPU a clock period with the extracted array (about 2,400 devices), so the eight segments of 42 clocks take 20 to 25 minutes side by side, and the linearity bench's 24 runs and the short records of the other corners share the cores with them. The record needs all 256 samples for its SFDR, and each segment carries ten clocks of pre-roll and replay. On a 2-core machine the same CI, some 300 CPU-minutes, would need about 150 minutes, past CI's 120-minute limit.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification against the locked limits in `signoff/csdac.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, which CI prints.
+The project needs the `signoff` command, which judges every row of the specification against the locked limits in `signoff/csdac.limits.toml` and `signoff/cell_array.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, which CI prints.
 
 ## Building and testing
 
+On a fresh machine these two commands do all the set-up that the project needs beyond the machine image, each installing its own Python packages:
+
 | Command | What it does |
 |---|---|
-| `make build` | compiles the logic for the co-simulation (Icarus), and its restartable bench wrapper |
-| `make test` | the tests of the measurement code and of the restarted logic of the record's segments, the test command of this project |
-| `make sim BENCH=dynamic CORNER=tt` | one bench at one corner, through `signoff sim`; `handover`, which no row uses and CI does not run, gives the cascode overlap at a slot boundary |
-| `make signoff` | `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make plots` | the datasheet's plots, from the last sign-off run |
+| `make signoff` | builds everything, then `signoff run` on every configuration in `signoff/` and the pending list |
+| `make test` | builds everything, then the tests of the measurement code and of the logic's XSPICE netlist against the RTL; the test command of this project |
 
-`.ci/run` installs what it uses, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
+| Other targets | What they do |
+|---|---|
+| `make build` | the logic as XSPICE gates (Yosys, then `csdac/logic_netlist.py`, into `build/rtl`) and the drawn array (Magic, into `build/layout`) |
+| `make sim BENCH=dynamic CORNER=tt` | one bench at one corner, through `signoff sim`; `handover` and `margins` have no row and run only this way |
+| `make mismatch`, `make linearity-check`, `make boundary`, `make stall` | the runs outside CI above |
+| `make layout_png` | the layout picture in `doc/` |
+| `make plots` | the datasheet's plots, from the last sign-off run (needs matplotlib) |
 
-The tools that the project needs and does not install are on the machine image: ngspice 45 with the IHP SG13G2 OSDI models (`$PDK_ROOT/ihp-sg13g2`), Icarus Verilog 13 and `signoff`. `make plots` also needs matplotlib, which CI does not install because CI draws no plots.
+`.ci/run` installs make, runs `make test`, runs `signoff run` on both configurations side by side, prints their reports and `signoff/pending`, and fails if either run fails.
+
+The tools that the project uses and does not install are on the machine image: ngspice 45 with the IHP SG13G2 OSDI models (`$PDK_ROOT/ihp-sg13g2`), Yosys with read_slang, Icarus Verilog 13 (tests only), Magic, KLayout's Python module (`$PYTHON_EXE`) and `signoff`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one block a file, hand-written SPICE, and the grouping netlists `cell_array.sp` and `csdac_analog.sp` |
-| `rtl/` | `refresh_sequencer`, `thermometer_decoder` and `csdac_logic` in SystemVerilog |
-| `benches/` | ngspice decks and the command benches, with the co-simulation wrapper in `benches/lib/` |
-| `csdac/` | measurement code (INL, DNL, SFDR, settling, code error) and the bench helpers |
-| `tests/` | tests of the measurement code and of the restarted logic |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design failures |
+| `circuits/` | one block a file, hand-written SPICE, and the grouping netlist `csdac_analog.sp` |
+| `layout/` | the Magic Tcl script that draws `cell_array`, with its GDS fix-up and picture scripts |
+| `rtl/` | `refresh_sequencer`, `thermometer_decoder`, `csdac_logic` in SystemVerilog, and the Yosys script for the benches |
+| `benches/` | ngspice decks and the command benches, with the logic's bridges in `benches/lib/` |
+| `csdac/` | measurement code (INL, DNL, SFDR, settling, code error), the logic netlist writer and the bench helpers |
+| `tests/` | tests of the measurement code and of the logic netlist, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design failures and plots |
