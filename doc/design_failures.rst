@@ -86,4 +86,4 @@ The first loaded sweep flipped a thermometer driver from one code to the next, w
 Slow handover at the splitter's input
 -------------------------------------
 
-The record's last segment run with the sequencer in slot 14 and in slot 15 (``make boundary``, tt, extracted array, outside CI) read one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary, where the spare takes over or gives back POS15, the input of ``lsb_splitter``. The following samples carry up to 0.12 LSB, which decays over some ten samples. At a thermometer position the handover's charge leaves through the 50 ohm load within the sample. At POS15 it lands on the splitter's source node, about 13 pF of unit gate and junction capacitance partly coupled to VBS, which relaxes through the units' total transconductance (a few ns) and through the VBS replica (about 100 ns). The error is within the function row's 1 LSB but over function_typical's 0.5 LSB, and it happens once in each refresh period at each of the two boundaries. It is not fixed yet. The candidates are a lower-impedance VBS with more decoupling to VDDD, and a shorter cascode overlap at position 15 alone.
+The record's last segment run with the sequencer in slot 14 and in slot 15 (``make boundary``, tt, extracted array, outside CI) read one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary, where the spare takes over or gives back POS15, the input of ``lsb_splitter``. The following samples carry up to 0.12 LSB, which decays over some ten samples. At a thermometer position the handover's charge leaves through the 50 ohm load within the sample. At POS15 it lands on the splitter's source node, about 13 pF of unit gate and junction capacitance partly coupled to VBS, which relaxes through the units' total transconductance (a few ns) and through the VBS replica (about 100 ns). The error is within the function row's 1 LSB but over function_typical's 0.5 LSB, and it happens once in each refresh period at each of the two boundaries. It is not fixed yet. A trial with 20 pF from VBS to VDDD in place of 0.6 pF gave 0.79 LSB at the 15-to-16 boundary (same run, outside CI, not kept), so a firmer VBS alone does not mend it. The remaining candidates are less charge at the handover of position 15 (a shorter cascode overlap there) and a faster POS15 node.
