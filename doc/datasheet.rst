@@ -62,7 +62,7 @@ The refresh loop has an anti-windup clamp: when the hold bus follower starves be
 Characteristics
 ---------------
 
-Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on commit a8cceaa (``signoff run signoff/csdac.toml``). Every bench simulates the extracted layout of ``cell_array`` (C only), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
+Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on commit a8cceaa (``signoff run signoff/csdac.toml``; later commits change only documents). Every bench simulates the extracted layout of ``cell_array`` (C only), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
 
 .. list-table::
    :header-rows: 1
