@@ -12,7 +12,6 @@ ELEMENTS = [f"t{i}" for i in range(THERMOMETER)] + [f"b{i}" for i in range(BINAR
 BRANCHES = [f"b{i}" for i in range(BINARY)] + ["dump"]
 OUTPUT_LEVEL = 0.1
 LOAD_OHMS = 50.0
-GROUPS = ()
 TRIM_STEP = 0.025
 BINARY_LEVELS = (0, 8, 15)
 
@@ -211,7 +210,7 @@ def _probes():
 
 def _run(env, name, title, lines, script):
     # KLU solved the extracted array's DC sweeps 1.6 to 1.8 times faster, to within reltol
-    deck = env.preamble(title, GROUPS) + "\n".join(lines + [".options klu", ".control", "set noaskquit"] + script
+    deck = env.preamble(title) + "\n".join(lines + [".options klu", ".control", "set noaskquit"] + script
                                                    + [".endc", ".end"]) + "\n"
     spice.run(env.folder / name, name, deck)
     return env.folder / name
@@ -303,7 +302,7 @@ def forced_run(env, holds, window=1e-6):
             script.append(f"meas tran {label}_{element} find i(vp_{element}) at={at:.4e}")
     for node in ["POS0"] + [f"COMB{i}" for i in range(BINARY)] + ["COMDUMP"]:
         script.append(f"meas tran com_{node.lower()} find v({node}) at={times['early']:.4e}")
-    deck = env.preamble("csdac forced outputs", GROUPS) + "\n".join(
+    deck = env.preamble("csdac forced outputs") + "\n".join(
         lines + [".options klu", ".control", "set noaskquit"] + script + [".endc", ".end"]) + "\n"
     text = spice.run(env.folder / "forced", "forced", deck)
     currents = {}

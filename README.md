@@ -14,7 +14,7 @@ csdac is a 10-bit, 200 MS/s current-steering DAC with analog background self-cal
 
 ## Results
 
-Figures from `bash .ci/run` in a clean clone of commit a8cceaa on 2026-12-20 (8 cores, empty HOME); the commits after it change only documents and plots. Both configurations ended in SIGNOFF OPEN with every implemented row met. `cell_array` is its extracted layout (C only) in every bench, and the other blocks are schematics with estimated wire loads, which is why the sign-off tool labels the rows "met on the schematic". Worst case over the corners tt, ss_cold and ff_hot and, for DNL and INL, over 8 fixed-seed mismatch samples at each corner and all 17 slot states.
+Figures from `bash .ci/run` in a clean clone of commit a8cceaa on 2026-12-20 (8 cores, empty HOME); the commits after it change only documents, plots and an always-empty include list of the linearity decks (the same decks, checked by a linearity run at tt). Both configurations ended in SIGNOFF OPEN with every implemented row met. `cell_array` is its extracted layout (C only) in every bench, and the other blocks are schematics with estimated wire loads, which is why the sign-off tool labels the rows "met on the schematic". Worst case over the corners tt, ss_cold and ff_hot and, for DNL and INL, over 8 fixed-seed mismatch samples at each corner and all 17 slot states.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
