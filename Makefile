@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL := rtl/refresh_sequencer.sv rtl/thermometer_decoder.sv rtl/csdac_logic.sv
 
-.PHONY: all build rtl deps test sim signoff pending plots boundary stall clean layout layout_png mismatch linearity-check
+.PHONY: all build rtl deps test sim signoff pending plots boundary stall clean layout layout_png mismatch linearity-check fault-model
 
 all: build
 
@@ -83,3 +83,20 @@ layout_png: layout
 
 clean:
 	rm -rf build
+
+# csdac_logic from RTL to GDS in build/flow, then its timing and routing figures
+.PHONY: flow
+flow:
+	sh flow/run.sh
+	$(PYTHON) -m csdac.flow_report build/flow
+
+# outside CI: the model bench at tt on a copy with the planted splitter fault, which the
+# sign-off tool cannot judge because it aims at a stretch row
+FAULT_COPY := build/fault-model/copy
+fault-model: deps build
+	rm -rf build/fault-model
+	mkdir -p $(FAULT_COPY)/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(FAULT_COPY)
+	cp -r build/rtl build/layout $(FAULT_COPY)/build/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/circuit_splitter_unit.patch
+	cd $(FAULT_COPY) && $(SIGNOFF) sim signoff/csdac.toml model --corner tt --out build/model-fault

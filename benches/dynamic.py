@@ -91,6 +91,26 @@ def data_sources(start, clocks, vddd, stop):
     return lines
 
 
+LOGIC_OUTPUTS = ([f"T{i}" for i in range(15)] + [f"B{i}" for i in range(6)]
+                 + [f"SEL{i}" for i in range(17)] + [f"HOLD{i}" for i in range(17)])
+
+
+def whole_dac():
+    """Supplies, reference, the clock's input buffer from CLKR, csdac_analog and its loads."""
+    return [
+        "vdda VDDA 0 {vdd}",
+        "vddd VDDD 0 {vddd}",
+        "vclkbuf VCLK 0 {vddd}",
+        "iref VDDA IREF dc 50u",
+        "xclkin CLK CLKR VCLK 0 sg13g2_buf_4",
+        "xdac VDDA VDDD 0 IREF CLK CLKL " + " ".join(LOGIC_OUTPUTS) + " OUTP OUTN csdac_analog",
+        "rloadp OUTP 0 50",
+        "rloadn OUTN 0 50",
+        "cloadp OUTP 0 2p",
+        "cloadn OUTN 0 2p",
+    ]
+
+
 def deck(env, holds, calb, segment, stop, slot=0):
     """One segment's deck.
 
@@ -100,28 +120,14 @@ def deck(env, holds, calb, segment, stop, slot=0):
     """
     start = first_clock(segment)
     count = sequencer_count(start)
-    select = [f"SEL{i}" for i in range(17)]
-    hold = [f"HOLD{i}" for i in range(17)]
-    thermo = [f"T{i}" for i in range(15)]
-    binary = [f"B{i}" for i in range(6)]
     lines = [
-        "vdda VDDA 0 {vdd}",
-        "vddd VDDD 0 {vddd}",
-        "vclkbuf VCLK 0 {vddd}",
-        "iref VDDA IREF dc 50u",
         f"vclk CLKS 0 pulse({{vddd}} 0 {FIRST_EDGE - 3.5 * PERIOD - 25e-12:.4e} 50p 50p "
         f"{PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
         "rclk CLKS CLKR 50",
-        "xclkin CLK CLKR VCLK 0 sg13g2_buf_4",
         "vrst RST_N 0 {vddd}",
-        "xdac VDDA VDDD 0 IREF CLK CLKL " + " ".join(thermo + binary + select + hold) + " OUTP OUTN csdac_analog",
         "xlogic VDDD 0 CLKL RST_N " + " ".join(f"D{b}" for b in range(9, -1, -1)) + " "
-        + " ".join(thermo + binary + select + hold) + " csdac_logic_cosim",
-        "rloadp OUTP 0 50",
-        "rloadn OUTN 0 50",
-        "cloadp OUTP 0 2p",
-        "cloadn OUTN 0 2p",
-    ]
+        + " ".join(LOGIC_OUTPUTS) + " csdac_logic_cosim",
+    ] + whole_dac()
     lines += data_sources(start, LEAD + SEGMENT + LATENCY + 2, env.vddd, stop)
     lines += [f".ic v({env.inner(static.hold_node(k, 'xdac.xarray'))})={holds[k]:.6f}" for k in range(17)]
     lines.append(f".ic v(xdac.calb)={calb:.6f}")

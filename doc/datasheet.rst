@@ -59,6 +59,27 @@ Position 15 feeds ``lsb_splitter``, 64 separate lv PMOS units of 16 um by 2.7 um
 
 The refresh loop has an anti-windup clamp: when the hold bus follower starves because CALB has run up (a cell starting from 0 V at the weak end of its trim range), a transistor pulls CALB down, so every cell is trimmed within its first slot from either rail.
 
+Digital interface
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Clock
+     - CLK, 200 MHz, about 50% duty cycle
+   * - Data input
+     - D[9:0] sampled on the falling edge of CLK, from the chip's registers on the rising edge, arriving 0.2 to 1.0 ns after it
+   * - Latency
+     - a code sampled on a falling edge of CLK drives the outputs from the rising edge 1.5 periods later
+   * - Reset
+     - RST_N low holds the sequencer in the state of slot 16 with every hold switch open, at once; after RST_N rises, reset ends on the second falling edge of CLK, and slot 0 starts on the next rising edge
+   * - Output code
+     - IOUTP = code x LSB and IOUTN = (1024 - code) x LSB, so IOUTP - IOUTN = (2 x code - 1024) x LSB
+
+Inside the IP, ``clock_buffer`` makes CLKL for ``csdac_logic`` and CLKI for the 21 switch latches. T and B leave the logic's output register on the falling edge of CLKL and are caught by the latches, which close on the falling edge of CLKI and open on its rising edge. So the logic's outputs have a hold check at the falling edge and a half-period setup check to the rising edge. CLKI leads CLKL by 0.034 ns (ff_hot) to 0.083 ns (ss_cold) at the falling edge, and a latch stops taking data 0.058 to 0.134 ns after CLKI falls (``clock_skew`` deck, ``signoff sim`` at each corner, schematic). The constraints of the logic's layout flow (``flow/constraint.sdc``) take both figures as margins in either direction, and add 0.30 ns for the kit buffer ahead of each latch. SEL and HOLD leave on the rising edge and have one period to reach ``cell_control``.
+
 Characteristics
 ---------------
 
@@ -116,8 +137,8 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 0.019 LSB / 0.029 LSB
      - 0.5 / 1 LSB
    * - Code error at the slot 14-to-15 and 15-to-16 boundaries
-     - tt, one run each outside CI (``make boundary``)
-     - 0.34 / 0.73 LSB, one sample each
+     - tt / worst of ss_cold and ff_hot, outside CI (``make boundary``)
+     - 0.018 LSB / 0.22 LSB
      -
    * - Power
      - tt (ss_cold, ff_hot), during the record
@@ -131,10 +152,34 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - every corner
      - 70.9 deg
      - 60 deg
+   * - Model SFDR on the record of the sfdr row
+     - tt, model with parameters from block runs
+     - 72.8 dBc (0.4 dB from the transistors)
+     - within 3 dB
+   * - Model SFDR with calibration running
+     - tt, 16 refresh periods, 10.16 MHz
+     - 80.1 dBc (refresh spur -84.0 dBc)
+     - 66 dBc (stretch)
+   * - Model INL and DNL
+     - tt, slow ramp with calibration running
+     - 0.020 and 0.018 LSB
+     -
    * - Refresh period
      - 17 slots of 256 clocks
      - 21.76 us
      -
+   * - Logic testbench failures and unknown outputs after reset
+     - Icarus, three refresh periods and two resets
+     - 0 and 0
+     - 0
+   * - Slack of the routed logic, setup and hold
+     - slow and fast Liberty corners, 5% derate
+     - 1.021 ns and 0.097 ns
+     - 0 ns
+   * - Routing, DRC and antenna violations of the logic
+     - stock OpenROAD flow
+     - 0
+     - 0
    * - Area of ``cell_array``
      - drawn, 476.5 um by 87.0 um
      - 41,461 um2
@@ -142,7 +187,7 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
 
 SFDR, code error and power come from the dynamic bench's record of the whole DAC with the sequencer running, run as segments side by side (see the README). ngspice's devices are silent in transient, so the calibration noise is an estimate from ``.noise``: the closed refresh loop's hold-node noise is integrated from 1 kHz to 1 GHz, which the opening hold switch freezes on the hold capacitor, and referred to the cell current through the trim source's transconductance. It is 0.0087 LSB rms at tt, 0.0083 at ss_cold and 0.0091 at ff_hot, each the worst of nominal trim and both trim ends, against 0.02 LSB in the residual budget.
 
-At the slot-15 boundaries the spare takes over or gives back POS15, the splitter's input, and the handover's charge on POS15 settles through the splitter with a time constant of a few ns, so the sample read at the boundary carries an error of 0.34 LSB (into slot 15) and 0.73 LSB (into slot 16) at tt, once in each refresh period. The thermometer positions settle within the sample (0.019 LSB in the record, which crosses the 0-to-1 boundary). This is recorded as open in the design review (A3).
+At the slot-15 boundaries the spare takes over or gives back POS15, the splitter's input, whose handover charge settles through the splitter over several ns rather than through the 50 ohm load. Cell 15's cascode gate lines therefore have kit resistors in series (about 4 kohm and 1.5 kohm), which delay its edges until the net charge left on POS15 is near zero at both boundaries. The record's last segment run in slots 14 and 15 (``make boundary``, outside CI) reads every sample within 0.018 LSB at tt, and the boundary sample within 0.19 LSB at ss_cold and 0.22 LSB at ff_hot. The thermometer positions settle within the sample (the record crosses the 0-to-1 boundary).
 
 Mismatch sweep
 --------------
@@ -212,6 +257,59 @@ Each block's shortest bench was run once outside CI at the crossings that the su
 
 The refresh, stability and margins runs at the crossings used the schematic array, before the array was drawn, the linearity and settling runs the extracted array, and the handover runs were made on the first cut. Each settling figure is the worse of the row's two temperatures, -40 C and 105 C. No block stopped working or missed a row at any crossing.
 
+Model
+-----
+
+``csdac_model`` (``model/csdac_model.sv``) is a real-number SystemVerilog model of the analog DAC, driven by the real ``csdac_logic``. At each rising edge of CLK it takes T and B and, 0.1 ns later, SEL and HOLD, and gives IOUT, the differential output current averaged over the period that the edge starts, in LSB. Its equations are these.
+
+- A cell's current is ``cell_after`` when its hold switch opens, and moves by ``droop_per_us`` times its age from then on. Before its first refresh it is ``cell_before``.
+- Position k (k below 15) carries cell k's current, or the spare's current plus ``spare_shift[k]`` while SEL[k] is high. Position 15 feeds the splitter the same way, which passes ``binary_share[b]`` of it to bit b and ``dump_share`` to OUTN.
+- Each side sums its elements and loses current to its own output voltage: I = S0 / (1 + 50 ohm x LSB x S1), where S0 is the sum of the element currents on that side and S1 the sum of each current times its element's ``conductance``. IOUT is the difference of the two sides.
+- An element that changes side adds its kind's signed charge ``toggle_up`` or ``toggle_down`` to the period that it starts and to the next one. The kinds are the thermometer element and each binary bit.
+- At a slot boundary, every position that changes its cell adds ``handover`` (thermometer) or ``handover_splitter`` (position 15, shared by the bits and the dump) with the sign of its side, and every current is scaled by 1 + ``kick``, each over 16 periods.
+
+The model bench (``benches/model.py``) makes its block runs at its own corner through the sign-off tool's header and netlist, in the same command, and prints which run gave each parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+     - Value at tt
+   * - ``cell_before``, ``spare_shift``, element ``share`` and ``conductance``
+     - trim search in each slot state, then slot 16 with 50 ohm per side stepped through the binary codes at three thermometer levels, and once with every trim gate at its nominal voltage
+     - shares within 1e-6 of ideal, spare shift -0.0001 LSB, thermometer conductance 2.5e-6 /V
+   * - ``droop_per_us``
+     - every element into forced outputs with the hold nodes floating, two windows of 1 us
+     - below the printed resolution at 27 C
+   * - ``cell_after``
+     - the loaded slot 16 currents plus the error that the ``refresh`` deck's one-slot transient leaves on cell 4
+     - 64.001 LSB
+   * - ``toggle_up``, ``toggle_down``
+     - one thermometer element and the splitter's six bits, each on its own schematic cell, through ``clock_buffer``, ``ccl_latch``, ``lowcross_driver`` and ``switch_pair`` into 50 ohm and 2 pF per side, toggled one at a time
+     - thermometer -4.818 / +4.959 LSB, bit 0 -0.081 / +0.084 LSB
+   * - ``handover``, ``kick``
+     - the whole analog DAC with the extracted array and the clock held high, across the slot 0-to-1 boundary at codes 512 and 1023
+     - +0.46 LSB a position in the first period, kick -140 ppm
+   * - ``handover_splitter``
+     - the same, across the 15-to-16 boundary at code 512
+     - 0.89, 0.82 and 0.17 LSB in the first three periods
+
+Most of each toggle charge is the part of the step that falls after the start of the averaging window, which is linear in the code and makes no harmonic. The difference between up and down, 0.14 LSB for a thermometer element, is what the model adds as distortion. The model runs in Icarus on three records:
+
+- the transistor record's own conditions (13 cycles in 256 samples, 16 lead-in clocks, slot 0 starting on clock 0 with every cell trimmed, the boundary at clock 256), giving ``model.record_sfdr_dbc``;
+- 16 refresh periods (69,632 samples, 3537 cycles, near 10.16 MHz) after two periods in which the cells start untrimmed, with calibration running, giving ``model.sfdr_dbc`` and the refresh spur, the largest bin at a multiple of the refresh rate or beside the tone at one;
+- a slow ramp through every code, 8 clocks a code after one refresh period, whose last sample of each code gives the model's INL and DNL.
+
+The 10-bit quantisation of the 256-sample sine alone limits its SFDR to 72.7 dBc, and the transistor record's largest spurs lie in the same bins (77 and 79), so the record compares the two at the quantisation floor. Sample by sample, after a three-tap linear fit that takes up the averaging window's delay, the model's record and the transistors' differ by 0.10 LSB rms (0.25 LSB at most).
+
+Logic
+-----
+
+``csdac_logic`` holds the input register, the thermometer decoder, the output register and ``refresh_sequencer``. Its testbench (``benches/logic_tb.sv``, Icarus) runs it with ``csdac_model`` at ideal parameters for three whole refresh periods, drives all 1024 codes as a ramp and in a shuffled order (fixed seed), and asserts and releases RST_N twice, once in the middle of a slot and once 0.25 ns before a slot boundary. At every clock it checks that each code reaches IOUT 1.5 periods after it is sampled, that SEL walks cells 0 to 15 and then the spare, 256 clocks a slot, that HOLD[k] closes at clock 16 and opens at clock 240 of slot k and is never high elsewhere, that every position is served by exactly one cell and the spare has exactly one path, and that no output is unknown. The reset test (``benches/logic_reset_tb.sv``) starts the registers unknown, holds RST_N low with the clock running, and checks the 55 output bits twice a clock while in reset and for 300 clocks after release.
+
+The layout of ``csdac_logic`` is made by the kit's stock OpenROAD flow (``flow/run.sh``, ``flow/config.mk``, platform ihp-sg13g2) and timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 5% derate on early and late paths at both. Its 218 cells (80 flip-flops) take 5,234 um2 of a 110 um by 110 um core. The GDS and databases stay in ``build/flow``.
+
 Layout
 ------
 
@@ -233,9 +331,11 @@ The design follows the calibrated 14-bit 100 MS/s DAC described in "A current-st
 Plots
 -----
 
-The plots come from the CI sign-off run with the extracted array: the spectrum of the ``dynamic`` record at tt, the loaded ``linearity`` at tt for mismatch sample 1 in slot 16, and ``settling`` at ss_cold and 105 C.
+The plots come from the CI sign-off run with the extracted array: the spectrum of the ``dynamic`` record at tt, the ``model`` bench's two records at tt beside it, the loaded ``linearity`` at tt for mismatch sample 1 in slot 16, and ``settling`` at ss_cold and 105 C.
 
 .. image:: spectrum_tt.png
+
+.. image:: spectrum_model_tt.png
 
 .. image:: linearity_tt.png
 

@@ -83,7 +83,27 @@ Slow DC sweeps of the loaded linearity bench
 
 The first loaded sweep flipped a thermometer driver from one code to the next, which made Newton fail and fall back to gmin stepping at 1 to 2 s a code (77 gmin steppings and 200 s at ff_hot). The sweep now moves one driver a step, walks the binary codes in Gray order, and passes a thermometer pair through the state with both switches on. On the extracted array the sweeps still took 2.5 to 5.8 minutes a run, so the decks now use KLU, which solved the slot 16 sweep in 85 s instead of 153 s (ss_cold at 3.6 V and 1.08 V) with the same currents to within reltol.
 
+Model parameters read into the wrong array
+------------------------------------------
+
+The first model read its parameter file with a ``case`` statement on the parameter's name. Icarus 13 compared the strings wrongly, so every line landed in the first item, and a test with a VBC kick of -0.001 set cell 0's current to -0.001 LSB instead. The model's own tests (a known kick, handover and droop on short records) caught it. The reader now compares the names with ``if`` and ``==``, and an unknown name stops the run.
+
+Model ramp read inside a handover
+---------------------------------
+
+The model's first slow ramp held each code for 4 clocks and read its last one. The slot boundaries fell every 64 codes, always one period before that read, so the 15-to-16 handover at the splitter's input (0.82 LSB in its second period) entered the code table and gave a model INL of 0.39 LSB and DNL of 0.40 LSB at tt. The ramp now starts two clocks earlier, so that a boundary meets the first period of a code, and holds each code for 8 clocks. The model's INL and DNL at tt became 0.020 and 0.018 LSB.
+
 Slow handover at the splitter's input
 -------------------------------------
 
-The record's last segment run with the sequencer in slot 14 and in slot 15 (``make boundary``, tt, extracted array, outside CI) read one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary, where the spare takes over or gives back POS15, the input of ``lsb_splitter``. The following samples carry up to 0.12 LSB, which decays over some ten samples. At a thermometer position the handover's charge leaves through the 50 ohm load within the sample. At POS15 it lands on the splitter's source node, about 13 pF of unit gate and junction capacitance partly coupled to VBS, which relaxes through the units' total transconductance (a few ns) and through the VBS replica (about 100 ns). The error is within the function row's 1 LSB but over function_typical's 0.5 LSB, and it happens once in each refresh period at each of the two boundaries. It is not fixed yet. A trial with 20 pF from VBS to VDDD in place of 0.6 pF gave 0.79 LSB at the 15-to-16 boundary (same run, outside CI, not kept), so a firmer VBS alone does not mend it. The remaining candidates are less charge at the handover of position 15 (a shorter cascode overlap there) and a faster POS15 node.
+The record's last segment run with the sequencer in slot 14 and in slot 15 (``make boundary``, tt, extracted array, outside CI) read one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary, where the spare takes over or gives back POS15, the input of ``lsb_splitter``. The following samples carried up to 0.12 LSB, which decayed over some ten samples. At a thermometer position the handover's charge leaves through the 50 ohm load within the sample. At POS15 it lands on the splitter's source node, about 13 pF of unit gate and junction capacitance partly coupled to VBS, which relaxes through the units' total transconductance (a few ns) and through the VBS replica (about 100 ns). The error was within the function row's 1 LSB but over function_typical's 0.5 LSB, and it happened once in each refresh period at each of the two boundaries. A trial with 20 pF from VBS to VDDD in place of 0.6 pF gave 0.79 LSB at the 15-to-16 boundary (same run, outside CI, not kept), so a firmer VBS alone does not mend it.
+
+A reduced deck of one boundary shows the cause. It holds the code at 774 with the clock stopped and drives the two select lines through kit buffers (extracted array, tt, outside CI, not kept), and it reads 0.79 LSB at the 15-to-16 boundary and 0.37 LSB at the 14-to-15 boundary 4.5 ns after the select edge, close to the record. Pairs of figures below are in that order. Two effects leave net charge on POS15, +37 fC and -12.5 fC. First, at the 15-to-16 boundary the output cascode of cell 15 turns on 0.21 ns before the spare's calibration cascode, because CGO15 comes from the output path of ``cell_control`` and CGC16 from the calibration path, which has one more stage. For that time POS15 carries half a cell too much. Moving SEL16 0.2 ns earlier in the same deck took 24 fC off and left 0.36 LSB. Second, while both paths of a cell are on, its S node falls by about 0.1 V and then recovers from the path that stays on. The spare's S node, with 17 cascodes and the wiring across the array, gives back more charge than cell 15's, so this part leaves charge of opposite sign at the two boundaries.
+
+A shorter overlap at position 15 was tried first. A ``cell_control`` with two delay stages in place of four gave 0.75 and 0.95 LSB in the reduced deck, and with short channels in the two stages 0.78 and 1.47 LSB, because cell 15 then leaves POS15 while the spare's current there is still building up. It was not kept.
+
+A balance capacitor onto POS15 from a node that falls at the 15-to-16 boundary and rises at the 14-to-15 boundary was tried next (reduced deck). From CGO15, 10 fF gave 0.30 and 0.22 LSB. From the calibration path's internal node in a copy of ``cell_control`` for position 15, 8 fF gave 0.18 and 0.11 LSB. From an inverter of CGC15 returned to VBC, 10 fF gave 0.15 and 0.12 LSB at tt but 0.34 and 0.23 LSB at ff_hot, where the charge to be offset is larger (43 fC at the 15-to-16 boundary). The capacitor offsets the charge without removing the skew and needs a new leaf block, so it was not kept.
+
+Load capacitors on the gate lines of cell 15 (60 fF on CGO15 and 15 fF on CGC15, to VDDA) delay its edges and gave 0.06 and 0.02 LSB at tt, 0.09 and 0.24 LSB at ss_cold and 0.08 and 0.17 LSB at ff_hot (reduced deck). Their charge is pulled down into VBC, though, and raised its rise at the end of the first sample after the 15-to-16 boundary from 1.8 to 3.1 mV, over the 3 mV aim. They were not kept.
+
+The same delay now comes from ``rppd`` resistors in series with the two gate lines of position 15 in ``csdac_analog``, about 4 kohm in CGO15 and 1.5 kohm in CGC15, which add no charge to VBC. They slow the last part of each gate swing, where the cascode actually turns on or off, so they move cell 15's current more than its mid-swing crossing (50 ps on CGO15). Their values were chosen so that the skew that remains takes up the S-node charge at both boundaries. The net charge into POS15 is -5 fC and +6 fC, and the reduced deck reads 0.02 and 0.02 LSB at tt, 0.16 and 0.17 LSB at ss_cold and 0.22 and 0.09 LSB at ff_hot. Every handover stays make-before-break: the two paths of cell 15 and of the spare overlap by at least 0.81 ns at every corner. The largest rise of cell 15's S node at a boundary grows from 33 to 51 mV over the three corners. ``make boundary`` now gives slot14_boundary_error_lsb = 0.0154 and slot15_boundary_error_lsb = 0.0175 (tt, extracted array, outside CI), every sample of both runs is within 0.018 LSB, and the VBC kick at the two boundaries is 2.81 and 2.13 mV as before. Run at the other corners through ``signoff sim``, the same bench gives 0.188 (slot 14) and 0.185 LSB (slot 15) at ss_cold and 0.072 and 0.220 LSB at ff_hot, each in the boundary sample alone. The settling bench gives 2.69 and 2.70 ns at tt and 2.80 ns at ss_cold, as in CI.

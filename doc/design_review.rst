@@ -25,8 +25,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
    * - R3
      - The model's terms (cell error, droop, swap step) are near 0.01 LSB, so the model's SFDR sits near 90 dBc while the transistor record is set by switching charge, swap charge and the VBC kick. The 3 dB agreement cannot close.
      - serious
-     - The model must carry each element's signed switching charge, the swap charge and the VBC kick as a gain step, taken from block runs at the same corner.
-     - Open: the model does not exist yet. Rows model_record and model_sfdr and the goal model_agreement_db are in signoff/pending.
+     - ``csdac_model`` carries each element kind's signed switching charge up and down (two periods), the handover charge of a thermometer position and of the splitter's input, and the VBC kick as a gain step (16 periods each), all from block runs that the model bench makes at its corner: the element data paths toggled one at a time, and the whole analog DAC with its clock held across the 0-to-1 boundary at codes 512 and 1023 and the 15-to-16 boundary at code 512. The runs showed the case's premise to be partly wrong: a thermometer toggle moves 4.8 to 5.0 LSB periods, most of it the share of the step that falls after the start of the averaging window, which is linear in the code, and only 0.14 LSB differs between up and down. The 256-sample record's largest spurs (bins 77 and 79) are those of the 10-bit quantised sine itself (72.7 dBc), so neither the transistors nor the model sit near 90 dBc.
+     - ``model`` at tt: ``model.record_sfdr_dbc`` 72.81 dBc against the sfdr row's 72.39 dBc (goal model_agreement_db, 0.42 dB), ``model.sfdr_dbc`` 80.1 dBc with the refresh spur at -84.0 dBc. Sample by sample, after a three-tap linear fit, the model's record and the transistors' differ by 0.10 LSB rms. Closed.
    * - R4
      - A splitter branch written as one instance with m = n draws its width and length error once, which adds 0.2% a branch and takes DNL at the 31 to 32 step to 0.54 LSB.
      - moderate
@@ -115,8 +115,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
    * - A3
      - A larger splitter unit raises the POS15 to VBS capacitance, so the slot-15 handover, when the spare takes over POS15, could move every binary weight at once.
      - moderate
-     - Units of 43 um2 at W/L 5.9 keep the 31-to-32 sigma within budget (L1). Open: the handover at POS15, simulated once, leaves one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary (tt), against 0.019 LSB at the 0-to-1 boundary of the record, because the handover's charge on POS15 settles through the splitter in a few ns. No fix is made yet.
-     - ``make boundary`` (outside CI), which runs the record's last segment with the sequencer in slots 14 and 15; the function rows' record crosses only the 0-to-1 boundary.
+     - Units of 43 um2 at W/L 5.9 keep the 31-to-32 sigma within budget (L1). The handover at POS15 first left one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary (tt), because the two cells' cascode edges were skewed and the spare's larger S node gives back more charge, and that net charge on POS15 settles through the splitter in a few ns. Resistors in series with CGO15 and CGC15 (about 4 and 1.5 kohm, in ``csdac_analog``) delay cell 15's cascode edges until the net charge on POS15 is near zero (+6 and -5 fC at the two boundaries) and add no charge to VBC. Closed.
+     - ``make boundary`` (outside CI), which runs the record's last segment with the sequencer in slots 14 and 15: ``slot14_boundary_error_lsb`` 0.0154 and ``slot15_boundary_error_lsb`` 0.0175 at tt, every sample within 0.018 LSB, and at most 0.19 LSB at ss_cold and 0.22 LSB at ff_hot (``signoff sim``). The function rows' record crosses only the 0-to-1 boundary.
    * - A4
      - A loaded code sweep in all 17 slot states is some 17,000 DC solutions and would time out.
      - serious

@@ -1,0 +1,408 @@
+"""The real-number model of the DAC, driven by the sequencer, with its parameters from block runs.
+
+The block runs are made here at the bench's own corner: the static DAC (trim search, loaded element
+currents, droop), one refresh slot, the .noise estimate of the closed refresh loop, the data path of
+each element kind toggled up and down, and the whole analog DAC with its clock stopped across three
+slot boundaries. Their figures go into a parameter file, and csdac_model then runs in Icarus on the
+transistor record's conditions, on a record of sixteen refresh periods, and on a slow ramp through
+every code.
+"""
+
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from benches import dynamic, linearity
+from csdac import measure, spice, static
+
+PERIOD = dynamic.PERIOD
+OFFSET = dynamic.OFFSET
+LOAD_OHM = 50.0
+REFRESH_CLOCKS = 17 * 256
+TAPS = 16
+TOGGLE_TAPS = 2
+
+# element data path run
+ELEMENT_KINDS = ["t0", "b0", "b1", "b2", "b3", "b4", "b5"]
+EVENT_SPACING = 4
+FIRST_EVENT = 4
+
+# clock-stopped slot boundary runs: (name, slot before the boundary, code)
+BOUNDARIES = [("thermometer", 0, 512), ("thermometer_full", 0, 1023), ("splitter", 15, 512)]
+PRE_ROLL = 0.2e-6
+BASELINE = 3
+
+# long record: sixteen refresh periods after two for calibration, tone near 10 MHz
+LONG_PERIODS = 16
+LONG_CYCLES = 3537
+WARM_UP = 2 * REFRESH_CLOCKS
+RAMP_HOLD = 8
+
+
+def rising(n, first=21e-9):
+    """Rising clock edge n of a block run, with edges from n = -3."""
+    return first + n * PERIOD
+
+
+def clock_source(first):
+    return [f"vclk CLKS 0 pulse({{vddd}} 0 {first - 3.5 * PERIOD - 25e-12:.4e} 50p 50p "
+            f"{PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
+            "rclk CLKS CLKR 50",
+            "vclkbuf VCLK 0 {vddd}",
+            "xclkin CLK CLKR VCLK 0 sg13g2_buf_4"]
+
+
+def drive(name, points, stop):
+    """A logic output as a PWL with 100 ps edges, through the kit buffer that the logic drives."""
+    text = " ".join(f"{t:.5e} {v}" for t, v in points + [(stop, points[-1][1])])
+    return [f"v{name.lower()}_drive {name}_drive 0 pwl({text})",
+            f"x{name.lower()}_buffer {name} {name}_drive VDDD 0 sg13g2_buf_4"]
+
+
+def steps(changes, initial, vddd):
+    """PWL points of a logic output from its (time, level) changes."""
+    points = [(0.0, vddd * initial)]
+    level = initial
+    for time, new in changes:
+        if new != level:
+            points += [(time, vddd * level), (time + 100e-12, vddd * new)]
+            level = new
+    return points
+
+
+def element_events():
+    """Each element kind up and then down, one event every EVENT_SPACING clocks."""
+    events = []
+    for kind in ELEMENT_KINDS:
+        for level in (1, 0):
+            events.append((kind, level, FIRST_EVENT + EVENT_SPACING * len(events)))
+    return events
+
+
+def element_deck(env, hold):
+    """One thermometer element and the splitter with its six binary elements, each with its own cell.
+
+    The latch inputs change 0.25 ns after a falling clock edge, as the logic's output register
+    does, so an event at sample m reaches the output at rising edge m.
+    """
+    events = element_events()
+    stop = rising(events[-1][2] + EVENT_SPACING) + 1e-9
+    lines = [
+        ".include " + str(spice.ROOT / "circuits/floating_cell.sp"),
+        "vdda VDDA 0 {vdd}",
+        "vddd VDDD 0 {vddd}",
+        "iref VDDA IREF dc 50u",
+        "xbias VDDA VDDD 0 IREF VBP VBC VBS VBN VREFD IBOTA IBF bias",
+        "xwvbc VBC 0 cparasitic c=500f",
+        f"vhb HB 0 dc {hold:.6f}",
+        "xcellt VDDA VBP VBC VDDA 0 VDDA POS0 CALB HB floating_cell",
+        "xcells VDDA VBP VBC VDDA 0 VDDA POS15 CALB HB floating_cell",
+        "vcalb CALB 0 dc {vdd - 2.0}",
+        "xwpos0 POS0 0 cparasitic c=60f",
+        "xwpos15 POS15 0 cparasitic c=60f",
+        "xsplit VDDD POS15 VBS COMB5 COMB4 COMB3 COMB2 COMB1 COMB0 COMDUMP lsb_splitter",
+        "xclock VDDD 0 CLK CLKI CLKL clock_buffer",
+        "xwclk CLKI 0 cparasitic c=100f",
+        "xlt0 VDDD 0 CLKI T0 QT0 QBT0 ccl_latch",
+        "xdt0 VDDD 0 QT0 QBT0 GPT0 GNT0 lowcross_driver",
+        "xst0 VDDD POS0 OUTP OUTN GPT0 GNT0 switch_pair units=64",
+        "xsdump VDDD COMDUMP OUTP OUTN VDDD 0 switch_pair units=1",
+        "rloadp OUTP 0 50",
+        "rloadn OUTN 0 50",
+        "cloadp OUTP 0 2p",
+        "cloadn OUTN 0 2p",
+        "xwoutp OUTP 0 cparasitic c=300f",
+        "xwoutn OUTN 0 cparasitic c=300f",
+    ] + clock_source(rising(0))
+    for bit in range(6):
+        lines += [f"xlb{bit} VDDD 0 CLKI B{bit} QB{bit} QBB{bit} ccl_latch",
+                  f"xdb{bit} VDDD 0 QB{bit} QBB{bit} GPB{bit} GNB{bit} lowcross_driver",
+                  f"xsb{bit} VDDD COMB{bit} OUTP OUTN GPB{bit} GNB{bit} switch_pair units={2 ** bit}"]
+    for kind in ELEMENT_KINDS:
+        node = "T0" if kind == "t0" else f"B{kind[1]}"
+        changes = [(rising(m - 1) + PERIOD / 2 + 0.25e-9, level) for name, level, m in events if name == kind]
+        lines += drive(node, steps(changes, 0, env.vddd), stop)
+    control = [".options klu", ".control", "set noaskquit",
+               f"tran 50p {stop:.4e} 0 {dynamic.MAX_STEP:.4e}",
+               "wrdata elements.txt v(outp)-v(outn)", ".endc", ".end"]
+    return env.preamble("csdac element data paths toggled one at a time") + "\n".join(lines + control) + "\n"
+
+
+def sample_means(time, value, first, count):
+    """Period averages of the samples from rising edge first on, each from OFFSET after its edge."""
+    return np.array([dynamic.window_mean(time, value, rising(m) + OFFSET, rising(m) + OFFSET + PERIOD)
+                     for m in range(first, first + count)])
+
+
+def toggle_charges(folder, lsb_volt):
+    """Signed extra output of each event's first two samples, in LSB periods, against its settled level."""
+    time, columns = spice.table(folder / "elements.txt", 1)
+    output = columns[:, 0] / lsb_volt
+    up = np.zeros((len(ELEMENT_KINDS), TOGGLE_TAPS))
+    down = np.zeros_like(up)
+    for kind, level, m in element_events():
+        samples = sample_means(time, output, m, EVENT_SPACING)
+        settled = samples[-1]
+        if abs(samples[-2] - settled) > 0.02:
+            raise spice.SimulationError(f"element {kind} has not settled {EVENT_SPACING - 2} periods after its event")
+        (up if level else down)[ELEMENT_KINDS.index(kind)] = samples[:TOGGLE_TAPS] - settled
+    return up, down
+
+
+def boundary_deck(env, holds, calb, slot, code):
+    """The whole analog DAC with its clock held high and a static code, across the end of a slot."""
+    boundary = rising(0, PRE_ROLL + 21e-9)
+    stop = boundary + OFFSET + (TAPS + 1) * PERIOD
+    thermometer, binary = static.code_pattern(code)
+    after = (slot + 1) % static.CELLS
+    lines = ["vclkhigh CLKR 0 {vddd}"] + dynamic.whole_dac()
+    # the sequencer's flip-flops move SEL 0.25 ns after the rising edge
+    edge = boundary + 0.25e-9
+    for k in range(17):
+        initial = 1 if k == slot else 0
+        changes = [(edge, 1 if k == after else 0)]
+        lines += drive(f"SEL{k}", steps(changes, initial, env.vddd), stop)
+        lines += drive(f"HOLD{k}", steps([], 0, env.vddd), stop)
+    for k in range(15):
+        lines += drive(f"T{k}", steps([], thermometer[k], env.vddd), stop)
+    for bit in range(6):
+        lines += drive(f"B{bit}", steps([], (binary >> bit) & 1, env.vddd), stop)
+    lines += [f".ic v({env.inner(static.hold_node(k, 'xdac.xarray'))})={holds[k]:.6f}" for k in range(17)]
+    lines += [f".ic v(xdac.calb)={calb:.6f}", f".ic v(SEL{slot})={env.vddd:g}"]
+    control = [".options klu", ".control", "set noaskquit",
+               f"tran 50p {stop:.4e} 0 {dynamic.MAX_STEP:.4e}",
+               "wrdata boundary.txt v(outp)-v(outn)", ".endc", ".end"]
+    title = f"csdac slot {slot} to {after} boundary, code {code}, clock held"
+    return env.preamble(title, ("csdac_analog.sp",)) + "\n".join(lines + control) + "\n"
+
+
+def boundary_error(folder, lsb_volt):
+    """Output change of each sample from the boundary on, in LSB, against the samples before it."""
+    time, columns = spice.table(folder / "boundary.txt", 1)
+    output = columns[:, 0] / lsb_volt
+    before = sample_means(time, output, -BASELINE - 1, BASELINE)
+    if np.ptp(before) > 0.02:
+        raise spice.SimulationError(f"{folder.name}: the output still drifts {np.ptp(before):.3f} LSB before the boundary")
+    after = np.array([dynamic.window_mean(time, output, rising(m, PRE_ROLL + 21e-9) + OFFSET,
+                                          rising(m, PRE_ROLL + 21e-9) + OFFSET + PERIOD) for m in range(TAPS)])
+    return after - before.mean(), float(before.mean())
+
+
+def refresh_deck(env):
+    """The refresh bench's slot of cell 4, also printing its signed error and drift."""
+    text = (spice.ROOT / "benches/refresh.sp").read_text().replace("$ROOT", str(spice.ROOT))
+    title, body = text.split("\n", 1)
+    body = re.sub(r"xarray\.(xcell\d+|xspare)\.(\w+)", lambda m: env.inner(m.group(0)), body)
+    signed = "\n".join([
+        "let signed_after_lsb = (aftercell - reference)/lsb",
+        "let drift_lsb_per_us = (residualcell - aftercell)/lsb/20.28",
+        'echo "model_after_lsb = $&signed_after_lsb"',
+        'echo "model_drift_lsb_per_us = $&drift_lsb_per_us"',
+        ".endc"])
+    if body.count(".endc") != 1:
+        raise spice.SimulationError("the refresh deck no longer has one control block")
+    return env.preamble(title) + body.replace(".endc", signed)
+
+
+def noise_deck(env):
+    """The stability bench, whose .noise estimate gives the rms error that a refresh leaves."""
+    text = (spice.ROOT / "benches/stability.sp").read_text().replace("$ROOT", str(spice.ROOT))
+    title, body = text.split("\n", 1)
+    body = re.sub(r"xarray\.(xcell\d+|xspare)\.(\w+)", lambda m: env.inner(m.group(0)), body)
+    return env.preamble(title) + body
+
+
+def static_parameters(env):
+    """Element currents in LSB of the mean thermometer cell, from slot 16 loaded, and the spare's shifts."""
+    holds, spare = static.trim_slots(env)
+    nominal = float(np.mean(holds))
+    walk, precal_walk = static.service_patterns(), static.precal_patterns()
+    service = static.slot_run(env, static.SPARE, holds, trim=False,
+                              sweeps=[("service", walk, None), ("precal", precal_walk, [nominal] * static.CELLS)])
+    forced, _ = static.forced_run(env, holds, linearity.DROOP_WINDOW)
+    sweep, precal = service["service"], service["precal"]
+
+    served = [linearity.cell_current(sweep, f"t{p}") for p in range(static.THERMOMETER)] + [linearity.feed(sweep)]
+    unit = float(np.mean(served[:static.THERMOMETER])) / 64
+    before = [linearity.cell_current(precal, f"t{p}") for p in range(static.THERMOMETER)] + [linearity.feed(precal)]
+
+    parameters = {}
+    for p in range(16):
+        parameters[("cell_before", p, 0)] = before[p] / unit
+        parameters[("spare_shift", p, 0)] = (spare[p] - served[p]) / unit
+    parameters[("cell_before", static.SPARE, 0)] = float(np.mean(before)) / unit
+    for p in range(static.THERMOMETER):
+        (offset, slope), _ = linearity.thermometer_lines(sweep, walk, p)
+        parameters[("thermo_share", p, 0)] = offset / served[p]
+        parameters[("thermo_conductance", p, 0)] = -slope / offset
+
+    # binary weights by least squares over the 64 codes at each thermometer level
+    table = linearity.binary_table(sweep, walk)
+    codes = np.arange(64)
+    bits = np.column_stack([(codes >> b) & 1 for b in range(6)] + [np.ones(64)])
+    weights = [np.linalg.lstsq(bits, row, rcond=None)[0][:6] for row in table]
+    levels = np.array(static.BINARY_LEVELS)
+    outp = [float(np.mean(sweep["outp"][[sum(t) == level for t, _ in walk]])) for level in levels]
+    middle = weights[1]
+    for b in range(6):
+        parameters[("binary_share", b, 0)] = middle[b] / served[15]
+        slope = (weights[-1][b] - weights[0][b]) / (outp[-1] - outp[0])
+        parameters[("binary_conductance", b, 0)] = -slope / middle[b]
+    parameters[("dump_share", 0, 0)] = 1.0 - float(np.sum(middle)) / served[15]
+
+    rate = (np.array(forced["second"]) - np.array(forced["first"])) / linearity.DROOP_WINDOW
+    cell_rate = {int(e[1:]): rate[i] for i, e in enumerate(static.ELEMENTS) if e[0] == "t"}
+    cell_rate[15] = rate[15:].sum() * 64 / 63
+    cell_rate[static.SPARE] = float(np.mean(list(cell_rate.values())))
+    for c in range(static.CELLS):
+        parameters[("droop_per_us", c, 0)] = cell_rate[c] * 1e-6 / unit
+    return parameters, served, unit, holds
+
+
+def write_parameters(path, parameters):
+    path.write_text("".join(f"{name} {index} {tap} {value:.9e}\n" for (name, index, tap), value in parameters.items()))
+
+
+def run_model(folder, name, codes, parameters):
+    """One Icarus run of the sequencer and the model; returns the output sample of each clock."""
+    codes_path, out_path, params_path = (folder / f"{name}_{part}.txt" for part in ("codes", "out", "params"))
+    codes_path.write_text(f"{len(codes)}\n" + "\n".join(str(int(c)) for c in codes) + "\n")
+    write_parameters(params_path, parameters)
+    result = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+codes={codes_path}",
+                             f"+out={out_path}", f"+model_params={params_path}"],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not out_path.is_file():
+        raise spice.SimulationError(f"model run {name} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
+    data = np.loadtxt(out_path, ndmin=2)
+    if data.shape != (len(codes) + 3, 2) or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"model run {name} wrote {data.shape} values for {len(codes)} codes")
+    return data[:, 1]
+
+
+def compile_model(folder):
+    sources = sorted(str(p) for p in (spice.ROOT / "rtl").glob("*.sv"))
+    sources += [str(spice.ROOT / "model/csdac_model.sv"), str(spice.ROOT / "benches/model_tb.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp")] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed: {result.stderr[-600:]}")
+
+
+def record_codes():
+    return [dynamic.code_at(clock) for clock in range(dynamic.LEAD_IN + dynamic.SAMPLES)]
+
+
+def long_codes():
+    count = LONG_PERIODS * REFRESH_CLOCKS
+    phase = 2 * np.pi * LONG_CYCLES * np.arange(count) / count
+    sine = np.clip(np.round(511.5 + 511.5 * np.sin(phase)), 0, 1023).astype(int)
+    return np.concatenate((sine[-WARM_UP:], sine))
+
+
+def ramp_inl_dnl(folder, parameters):
+    """INL and DNL from the last sample of each code of a slow ramp, after one refresh period.
+
+    The ramp starts LATENCY clocks early, so that a slot boundary meets the first sample of a code
+    and the handover has RAMP_HOLD - 1 clocks to settle before the code's last sample.
+    """
+    lead = REFRESH_CLOCKS - dynamic.LATENCY
+    ramp = np.concatenate((np.zeros(lead, dtype=int), np.repeat(np.arange(measure.CODES), RAMP_HOLD)))
+    output = run_model(folder, "ramp", ramp, parameters)
+    last = lead + RAMP_HOLD * np.arange(1, measure.CODES + 1) - 1
+    return measure.inl_dnl(output[last + dynamic.LATENCY])
+
+
+def refresh_spur_dbc(samples, cycles, spacing):
+    """Largest bin at a multiple of the refresh rate, at baseband or beside the tone, against the tone."""
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
+    bins = set(range(spacing, spectrum.size, spacing))
+    bins |= {cycles + k for k in range(-cycles + 1, spectrum.size - cycles) if k and k % spacing == 0}
+    bins.discard(cycles)
+    return float(20 * np.log10(max(spectrum[b] for b in bins) / spectrum[cycles]))
+
+
+def main():
+    env = spice.Environment()
+
+    # static block runs
+    parameters, served, unit, holds = static_parameters(env)
+    lsb_volt = unit * LOAD_OHM
+
+    # dynamic block runs, side by side
+    jobs = [(env.folder / "refresh", "refresh", refresh_deck(env)),
+            (env.folder / "noise", "noise", noise_deck(env)),
+            (env.folder / "elements", "elements", element_deck(env, holds[0]))]
+    for name, slot, code in BOUNDARIES:
+        jobs.append((env.folder / f"boundary_{name}", "boundary",
+                     boundary_deck(env, holds, holds[static.SPARE] - 1.0, slot, code)))
+    logs = spice.run_parallel(jobs)
+
+    refresh = spice.values(logs[0], "model_")
+    noise = spice.values(logs[1], "refresh_noise_")["nominal_lsb"]
+    parameters[("refresh_noise", 0, 0)] = noise
+    for c in range(static.CELLS):
+        own = served[c] / unit if c < 16 else 64.0
+        parameters[("cell_after", c, 0)] = own + refresh["after_lsb"]
+
+    up, down = toggle_charges(env.folder / "elements", lsb_volt)
+    for e in range(len(ELEMENT_KINDS)):
+        for tap in range(TOGGLE_TAPS):
+            parameters[("toggle_up", e, tap)] = up[e, tap]
+            parameters[("toggle_down", e, tap)] = down[e, tap]
+
+    errors = {name: boundary_error(env.folder / f"boundary_{name}", lsb_volt) for name, _, _ in BOUNDARIES}
+    both, level = errors["thermometer"]
+    full, full_level = errors["thermometer_full"]
+    splitter, _ = errors["splitter"]
+    kick = (full - both) / (full_level - level)
+    for tap in range(TAPS):
+        parameters[("handover", 0, tap)] = both[tap] / 2
+        parameters[("kick", 0, tap)] = kick[tap]
+        parameters[("handover_splitter", 0, tap)] = -splitter[tap]
+
+    # the model on the record, the long record and the ramp
+    compile_model(env.folder)
+    record = run_model(env.folder, "record", record_codes(), {**parameters, ("calibrated_start", 0, 0): 1.0})
+    samples = record[dynamic.LEAD_IN + dynamic.LATENCY:dynamic.LEAD_IN + dynamic.LATENCY + dynamic.SAMPLES]
+
+    long_run = run_model(env.folder, "long", long_codes(), parameters)
+    count = LONG_PERIODS * REFRESH_CLOCKS
+    long_samples = long_run[WARM_UP + dynamic.LATENCY:WARM_UP + dynamic.LATENCY + count]
+
+    inl, dnl = ramp_inl_dnl(env.folder, parameters)
+
+    print(f"record_sfdr_dbc = {measure.sfdr_dbc(samples, dynamic.CYCLES):.2f}")
+    print(f"sfdr_dbc = {measure.sfdr_dbc(long_samples, LONG_CYCLES):.2f}")
+    print(f"refresh_spur_dbc = {refresh_spur_dbc(long_samples, LONG_CYCLES, LONG_PERIODS):.2f}")
+    print(f"inl_lsb = {measure.max_abs(inl):.4f}")
+    print(f"dnl_lsb = {measure.max_abs(dnl):.4f}")
+    print(f"lsb_ua = {unit * 1e6:.4f}")
+    print(f"cell_after_error_lsb = {refresh['after_lsb']:.5f}")
+    print(f"refresh_noise_lsb = {noise:.5f}")
+    print(f"droop_lsb_per_us = {max(abs(parameters[('droop_per_us', c, 0)]) for c in range(17)):.3e}")
+    print(f"toggle_thermometer_up_lsb = {up[0, 0]:.4f}")
+    print(f"toggle_thermometer_down_lsb = {down[0, 0]:.4f}")
+    print(f"toggle_b0_up_lsb = {up[1, 0]:.4f}")
+    print(f"toggle_b0_down_lsb = {down[1, 0]:.4f}")
+    print(f"handover_lsb = {both[0] / 2:.4f}")
+    print(f"handover_splitter_lsb = {-splitter[0]:.4f}")
+    print(f"kick_first_ppm = {kick[0] * 1e6:.2f}")
+    print("parameters from block runs at this corner:")
+    print("  cell_before, spare_shift, thermo_share, thermo_conductance, binary_share, binary_conductance,")
+    print("  dump_share: static trim search and loaded slot 16 sweeps (slot*/sweep.txt)")
+    print("  droop_per_us: forced outputs, hold nodes floating (forced/forced.log)")
+    print("  cell_after: loaded slot 16 currents plus the refresh slot's error (refresh/refresh.log)")
+    print("  refresh_noise: .noise of the closed refresh loop at nominal trim (noise/noise.log)")
+    print("  toggle_up, toggle_down: element data paths (elements/elements.txt)")
+    print("  handover, kick: clock-stopped boundary 0 to 1 at codes 512 and 1023 (boundary_thermometer*)")
+    print("  handover_splitter: clock-stopped boundary 15 to 16 at code 512 (boundary_splitter)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,129 @@
+"""Figures of the routed csdac_logic, read from the reports of the OpenROAD flow."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+STAGE = Path("ihp-sg13g2") / "csdac_logic" / "base"
+
+SLACK_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
+CORNER_LINE = re.compile(r"^Corner: (\S+)\s*$", re.M)
+PATH_TYPE_LINE = re.compile(r"^Path Type: (\S+)\s*$", re.M)
+DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
+DRC_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+ROUTE_FIELDS = ("nets checked", "unrouted nets", "antenna nets")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def worst_slack(text, corner, path_type):
+    if "No paths found" in text:
+        raise ReportError("the timing report found no path")
+    paths = text.split("Startpoint:")[1:]
+    if not paths:
+        raise ReportError("the timing report holds no path")
+
+    slacks = []
+    for path in paths:
+        if CORNER_LINE.findall(path) != [corner]:
+            raise ReportError(f"a path of the timing report is not at the {corner} corner")
+        if PATH_TYPE_LINE.findall(path) != [path_type]:
+            raise ReportError(f"a path of the timing report is not of type {path_type}")
+        found = SLACK_LINE.findall(path)
+        if len(found) != 1:
+            raise ReportError("a path of the timing report has no single slack line")
+        value, verdict = found[0]
+        slack = float(value)
+        if (verdict == "MET") != (slack >= 0):
+            raise ReportError(f"slack {value} is marked {verdict}")
+        slacks.append(slack)
+    return min(slacks)
+
+
+def drc_violations(report_text, log_text):
+    # the router's last count must agree with the markers that it wrote
+    counts = DRC_COUNT.findall(log_text)
+    if not counts:
+        raise ReportError("the detailed-route log has no violation count")
+    final = int(counts[-1])
+    listed = len(DRC_ENTRY.findall(report_text))
+    if listed != final:
+        raise ReportError(f"the DRC report lists {listed} violations and the router counted {final}")
+    return final
+
+
+def route_checks(text):
+    fields = {}
+    listed = 0
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("unrouted: "):
+            listed += 1
+            continue
+        name, _, value = line.partition(": ")
+        if name not in ROUTE_FIELDS or name in fields or not value.isdigit():
+            raise ReportError(f"unexpected line in the route checks: {line!r}")
+        fields[name] = int(value)
+
+    missing = [name for name in ROUTE_FIELDS if name not in fields]
+    if missing:
+        raise ReportError(f"the route checks lack {', '.join(missing)}")
+    if fields["nets checked"] == 0:
+        raise ReportError("the route checks found no net")
+    if listed != fields["unrouted nets"]:
+        raise ReportError(f"the route checks name {listed} unrouted nets and count "
+                          f"{fields['unrouted nets']}")
+    return fields["unrouted nets"], fields["antenna nets"]
+
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from error
+
+
+def figures(work):
+    work = Path(work)
+    reports = work / "reports" / STAGE
+    logs = work / "logs" / STAGE
+
+    setup = worst_slack(_read(reports / "6_setup_slow.rpt"), "slow", "max")
+    hold = worst_slack(_read(reports / "6_hold_fast.rpt"), "fast", "min")
+    drc = drc_violations(_read(reports / "5_route_drc.rpt"), _read(logs / "5_2_route.log"))
+    unrouted, antenna = route_checks(_read(reports / "6_route_checks.rpt"))
+    return {
+        "setup_slack_ns": setup,
+        "hold_slack_ns": hold,
+        "drc_violations": drc,
+        "antenna_violations": antenna,
+        "unrouted_nets": unrouted,
+        "violations": drc + antenna + unrouted,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("work", nargs="?", default="build/flow",
+                        help="WORK_HOME of the flow run (default: build/flow)")
+    arguments = parser.parse_args(argv)
+    try:
+        values = figures(arguments.work)
+    except ReportError as error:
+        print(f"flow_report: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.3f}")
+        else:
+            print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

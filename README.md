@@ -30,9 +30,14 @@ Figures from `bash .ci/run` in a clean clone of commit a8cceaa on 2026-12-20 (8 
 | clamp_stability | at least 60 deg | 84.0 deg | ff_hot | extracted array |
 | refresh_stability | at least 60 deg | 70.9 deg | ss_cold | extracted array |
 | cell_array: residual | at most 0.25 LSB | 0.0020 LSB | ff_hot at 105 C | extracted array, `signoff/cell_array.toml` |
-| model_sfdr (stretch) | at least 66 dBc | none | | the model comes later |
-| model_record (stretch), goal model_agreement_db | within 3 dB of sfdr | none | | the model comes later |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | none | | the logic bench and flow come later |
+| model_sfdr (stretch) | at least 66 dBc | 80.1 dBc (refresh spur -84.0 dBc) | tt, 16 refresh periods | model, parameters from block runs at tt |
+| model_record (stretch) | | 72.8 dBc | tt, the sfdr row's record | model, parameters from block runs at tt |
+| goal model_agreement_db | at most 3 dB | 0.42 dB | tt | model against the extracted array's record |
+| logic_bench | 0 failures | 0 | three refresh periods, two resets | RTL with the model, Icarus |
+| logic_reset | 0 unknown outputs | 0 | 55 output bits, in reset and 300 clocks after | RTL, Icarus |
+| flow_setup | at least 0 ns | 1.021 ns | slow Liberty corner, 5% derate | routed logic, stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.097 ns | fast Liberty corner, 5% derate | routed logic |
+| flow_violations | 0 | 0 | routing DRC, antenna and unrouted nets | routed logic |
 
 `signoff/cell_array.toml` signs off the drawn array: zero DRC errors in the kit's KLayout deck, an LVS match and the planted layout fault caught by LVS. Its residual row is met on the extracted array but stays open, because the refresh deck also holds `bias`, `cell_control` and `refresh_loop`, which are not drawn yet. Rows and parts not met or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -65,7 +70,8 @@ The sigma must be at most 0.125 LSB. `make linearity-check` compares the compose
 | Target | What it showed |
 |---|---|
 | `make stall` | the last record segment's deck started eight times side by side, twice, with the logic as XSPICE gates: 0 of 16 runs stopped (tt) |
-| `make boundary` | the record's last segment with the sequencer in slot 14 and in slot 15 (tt): one sample at the 14-to-15 boundary is 0.34 LSB off and one at the 15-to-16 boundary 0.73 LSB, every other sample within 0.12 LSB. The spare takes over or gives back POS15 there, and the handover's charge on POS15 settles through the splitter with a time constant of a few ns. This is within the function row's 1 LSB and over function_typical's 0.5 LSB, whose record crosses only the 0-to-1 boundary, and it is open (see the design review, A3) |
+| `make boundary` | the record's last segment with the sequencer in slot 14 and in slot 15, where the spare takes over or gives back POS15, the splitter's input: every sample within 0.018 LSB at tt (0.0154 LSB at the 14-to-15 boundary, 0.0175 LSB at the 15-to-16 boundary), and the boundary sample 0.19 LSB off at ss_cold and 0.22 LSB at ff_hot (`signoff sim`). Before the resistors in cell 15's cascode gate lines (design review, A3) the tt figures were 0.34 and 0.73 LSB |
+| `make fault-model` | the model bench at tt on a copy with the planted splitter fault (`tests/faults/circuit_splitter_unit.patch`, one unit of the 32-unit branch on B4): model.sfdr_dbc 63.94 dBc (model_record 61.48 dBc, model DNL 2.0 LSB) against 80.1 dBc on the clean design. It stands in for the `[[fault]]` entry, which the sign-off tool cannot judge because it aims at a stretch row (see `signoff/pending`) |
 | crossed corners | every block's shortest bench at ss_cold with VDDA 3.6 V and VDDD 1.08 V, at ff_hot with VDDA 3.0 V and VDDD 1.08 V, and (refresh, stability, margins) at tt with the passives at wcs and at bcs (`benches/crossings.toml`): every row met, see the datasheet |
 
 ### Run times
@@ -95,19 +101,20 @@ On a fresh machine these two commands do all the set-up that the project needs b
 | Command | What it does |
 |---|---|
 | `make signoff` | builds everything, then `signoff run` on every configuration in `signoff/` and the pending list |
-| `make test` | builds everything, then the tests of the measurement code and of the logic's XSPICE netlist against the RTL; the test command of this project |
+| `make test` | builds everything, then the tests of the measurement code, the model, the logic bench's script, the flow's report reader and the logic's XSPICE netlist against the RTL; the test command of this project |
 
 | Other targets | What they do |
 |---|---|
 | `make build` | the logic as XSPICE gates (Yosys, then `csdac/logic_netlist.py`, into `build/rtl`) and the drawn array (Magic, into `build/layout`) |
-| `make sim BENCH=dynamic CORNER=tt` | one bench at one corner, through `signoff sim`; `handover` and `margins` have no row and run only this way |
-| `make mismatch`, `make linearity-check`, `make boundary`, `make stall` | the runs outside CI above |
+| `make sim BENCH=dynamic CORNER=tt` | one bench at one corner, through `signoff sim`; `handover`, `margins` and `clock_skew` have no row and run only this way |
+| `make flow` | `csdac_logic` through the stock OpenROAD flow into `build/flow`, and its slack and violation figures |
+| `make mismatch`, `make linearity-check`, `make boundary`, `make stall`, `make fault-model` | the runs outside CI above |
 | `make layout_png` | the layout picture in `doc/` |
 | `make plots` | the datasheet's plots, from the last sign-off run (needs matplotlib) |
 
 `.ci/run` installs make, runs `make test`, runs `signoff run` on both configurations side by side, prints their reports and `signoff/pending`, and fails if either run fails.
 
-The tools that the project uses and does not install are on the machine image: ngspice 45 with the IHP SG13G2 OSDI models (`$PDK_ROOT/ihp-sg13g2`), Yosys with read_slang, Icarus Verilog 13 (tests only), Magic, KLayout's Python module (`$PYTHON_EXE`) and `signoff`.
+The tools that the project uses and does not install are on the machine image: ngspice 45 with the IHP SG13G2 OSDI models (`$PDK_ROOT/ihp-sg13g2`), Yosys with read_slang, Icarus Verilog 13 (the tests, the logic bench and the model), OpenROAD-flow-scripts with the ihp-sg13g2 platform (`$FLOW_HOME`), Magic, KLayout's Python module (`$PYTHON_EXE`) and `signoff`.
 
 ## Layout of the repository
 
@@ -116,8 +123,10 @@ The tools that the project uses and does not install are on the machine image: n
 | `circuits/` | one block a file, hand-written SPICE, and the grouping netlist `csdac_analog.sp` |
 | `layout/` | the Magic Tcl script that draws `cell_array`, with its GDS fix-up and picture scripts |
 | `rtl/` | `refresh_sequencer`, `thermometer_decoder`, `csdac_logic` in SystemVerilog, and the Yosys script for the benches |
-| `benches/` | ngspice decks and the command benches, with the logic's bridges in `benches/lib/` |
+| `model/` | `csdac_model`, the real-number model of the analog DAC |
+| `flow/` | the OpenROAD flow's script, configuration and constraints for `csdac_logic` |
+| `benches/` | ngspice decks, the command benches and the Icarus testbenches, with the logic's bridges in `benches/lib/` |
 | `csdac/` | measurement code (INL, DNL, SFDR, settling, code error), the logic netlist writer and the bench helpers |
-| `tests/` | tests of the measurement code and of the logic netlist, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the model and the logic netlist, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
