@@ -83,7 +83,7 @@ Inside the IP, ``clock_buffer`` makes CLKL for ``csdac_logic`` and CLKI for the 
 Characteristics
 ---------------
 
-Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on commit a8cceaa (``signoff run signoff/csdac.toml``; later commits change only documents). Every bench simulates the extracted layout of ``cell_array`` (C only), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
+Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on commit 78a64d6 (``signoff run signoff/csdac.toml``; later commits change only documents and plots). Every bench simulates the extracted layout of ``cell_array`` (C only), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 60 dBc
    * - Code error of every settled sample
      - tt, 256 samples / ss_cold and ff_hot, 32 samples across the boundary
-     - 0.019 LSB / 0.029 LSB
+     - 0.019 LSB / 0.027 LSB
      - 0.5 / 1 LSB
    * - Code error at the slot 14-to-15 and 15-to-16 boundaries
      - tt / worst of ss_cold and ff_hot, outside CI (``make boundary``)
@@ -162,7 +162,7 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 66 dBc (stretch)
    * - Model INL and DNL
      - tt, slow ramp with calibration running
-     - 0.020 and 0.018 LSB
+     - 0.037 and 0.024 LSB
      -
    * - Refresh period
      - 17 slots of 256 clocks
@@ -262,13 +262,13 @@ Model
 
 ``csdac_model`` (``model/csdac_model.sv``) is a real-number SystemVerilog model of the analog DAC, driven by the real ``csdac_logic``. At each rising edge of CLK it takes T and B and, 0.1 ns later, SEL and HOLD, and gives IOUT, the differential output current averaged over the period that the edge starts, in LSB. Its equations are these.
 
-- A cell's current is ``cell_after`` when its hold switch opens, and moves by ``droop_per_us`` times its age from then on. Before its first refresh it is ``cell_before``.
+- A cell's current is ``cell_after`` plus a normal draw of rms ``refresh_noise`` when its hold switch opens, and moves by ``droop_per_us`` times its age from then on. Before its first refresh it is ``cell_before``.
 - Position k (k below 15) carries cell k's current, or the spare's current plus ``spare_shift[k]`` while SEL[k] is high. Position 15 feeds the splitter the same way, which passes ``binary_share[b]`` of it to bit b and ``dump_share`` to OUTN.
 - Each side sums its elements and loses current to its own output voltage: I = S0 / (1 + 50 ohm x LSB x S1), where S0 is the sum of the element currents on that side and S1 the sum of each current times its element's ``conductance``. IOUT is the difference of the two sides.
 - An element that changes side adds its kind's signed charge ``toggle_up`` or ``toggle_down`` to the period that it starts and to the next one. The kinds are the thermometer element and each binary bit.
 - At a slot boundary, every position that changes its cell adds ``handover`` (thermometer) or ``handover_splitter`` (position 15, shared by the bits and the dump) with the sign of its side, and every current is scaled by 1 + ``kick``, each over 16 periods.
 
-The model bench (``benches/model.py``) makes its block runs at its own corner through the sign-off tool's header and netlist, in the same command, and prints which run gave each parameter.
+The model bench (``benches/model.py``) makes its block runs at its own corner through the sign-off tool's header and netlist, in the same command, and prints which run gave each parameter. The values below are those of its run at tt in the CI run named above.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +279,9 @@ The model bench (``benches/model.py``) makes its block runs at its own corner th
    * - ``cell_before``, ``spare_shift``, element ``share`` and ``conductance``
      - trim search in each slot state, then slot 16 with 50 ohm per side stepped through the binary codes at three thermometer levels, and once with every trim gate at its nominal voltage
      - shares within 1e-6 of ideal, spare shift -0.0001 LSB, thermometer conductance 2.5e-6 /V
+   * - ``refresh_noise``
+     - ``.noise`` of the closed refresh loop at nominal trim (the stability deck)
+     - 0.0072 LSB rms, drawn afresh at each refresh from a fixed seed
    * - ``droop_per_us``
      - every element into forced outputs with the hold nodes floating, two windows of 1 us
      - below the printed resolution at 27 C
@@ -290,10 +293,10 @@ The model bench (``benches/model.py``) makes its block runs at its own corner th
      - thermometer -4.818 / +4.959 LSB, bit 0 -0.081 / +0.084 LSB
    * - ``handover``, ``kick``
      - the whole analog DAC with the extracted array and the clock held high, across the slot 0-to-1 boundary at codes 512 and 1023
-     - +0.46 LSB a position in the first period, kick -140 ppm
+     - +0.46 LSB a position in the first period, kick -136 ppm
    * - ``handover_splitter``
      - the same, across the 15-to-16 boundary at code 512
-     - 0.89, 0.82 and 0.17 LSB in the first three periods
+     - -0.20, -0.02 and -0.005 LSB in the first three periods
 
 Most of each toggle charge is the part of the step that falls after the start of the averaging window, which is linear in the code and makes no harmonic. The difference between up and down, 0.14 LSB for a thermometer element, is what the model adds as distortion. The model runs in Icarus on three records:
 
@@ -301,7 +304,7 @@ Most of each toggle charge is the part of the step that falls after the start of
 - 16 refresh periods (69,632 samples, 3537 cycles, near 10.16 MHz) after two periods in which the cells start untrimmed, with calibration running, giving ``model.sfdr_dbc`` and the refresh spur, the largest bin at a multiple of the refresh rate or beside the tone at one;
 - a slow ramp through every code, 8 clocks a code after one refresh period, whose last sample of each code gives the model's INL and DNL.
 
-The 10-bit quantisation of the 256-sample sine alone limits its SFDR to 72.7 dBc, and the transistor record's largest spurs lie in the same bins (77 and 79), so the record compares the two at the quantisation floor. Sample by sample, after a three-tap linear fit that takes up the averaging window's delay, the model's record and the transistors' differ by 0.10 LSB rms (0.25 LSB at most).
+The 10-bit quantisation of the 256-sample sine alone limits its SFDR to 72.7 dBc, and the transistor record's largest spurs lie in the same bins (77 and 79), so the record compares the two at the quantisation floor. Sample by sample, after a three-tap linear fit that takes up the averaging window's delay, the model's record and the transistors' (both from the CI run) differ by 0.10 LSB rms (0.25 LSB at most).
 
 Logic
 -----

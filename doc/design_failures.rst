@@ -91,7 +91,7 @@ The first model read its parameter file with a ``case`` statement on the paramet
 Model ramp read inside a handover
 ---------------------------------
 
-The model's first slow ramp held each code for 4 clocks and read its last one. The slot boundaries fell every 64 codes, always one period before that read, so the 15-to-16 handover at the splitter's input (0.82 LSB in its second period) entered the code table and gave a model INL of 0.39 LSB and DNL of 0.40 LSB at tt. The ramp now starts two clocks earlier, so that a boundary meets the first period of a code, and holds each code for 8 clocks. The model's INL and DNL at tt became 0.020 and 0.018 LSB.
+The model's first slow ramp held each code for 4 clocks and read its last one. The slot boundaries fell every 64 codes, always one period before that read, so the 15-to-16 handover at the splitter's input (0.82 LSB in its second period) entered the code table and gave a model INL of 0.39 LSB and DNL of 0.40 LSB at tt. The ramp now starts two clocks earlier, so that a boundary meets the first period of a code, and holds each code for 8 clocks. The model's INL and DNL at tt became 0.020 and 0.018 LSB, before the model drew the refresh noise that it now adds (0.037 and 0.024 LSB with it).
 
 Slow handover at the splitter's input
 -------------------------------------

@@ -14,7 +14,7 @@ csdac is a 10-bit, 200 MS/s current-steering DAC with analog background self-cal
 
 ## Results
 
-Figures from `bash .ci/run` in a clean clone of commit a8cceaa on 2026-12-20 (8 cores, empty HOME); the commits after it change only documents, plots and an always-empty include list of the linearity decks (the same decks, checked by a linearity run at tt). Both configurations ended in SIGNOFF OPEN with every implemented row met. `cell_array` is its extracted layout (C only) in every bench, and the other blocks are schematics with estimated wire loads, which is why the sign-off tool labels the rows "met on the schematic". Worst case over the corners tt, ss_cold and ff_hot and, for DNL and INL, over 8 fixed-seed mismatch samples at each corner and all 17 slot states.
+Figures from `bash .ci/run` in a clean clone of commit 78a64d6 on 2026-12-20 (8 cores, empty HOME); the commits after it change only documents and plots. Both configurations ended in SIGNOFF OPEN with every row met, and `signoff/pending` holds one planted fault that the sign-off tool cannot judge and the array's residual row (see below). `cell_array` is its extracted layout (C only) in every bench, and the other blocks are schematics with estimated wire loads, which is why the sign-off tool labels the rows "met on the schematic". Worst case over the corners tt, ss_cold and ff_hot and, for DNL and INL, over 8 fixed-seed mismatch samples at each corner and all 17 slot states. The model rows come from the model bench, whose parameters come from its own block runs at tt, and the logic and flow rows from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ Figures from `bash .ci/run` in a clean clone of commit a8cceaa on 2026-12-20 (8 
 | sfdr | at least 60 dBc | 72.4 dBc | tt | extracted array |
 | power | at most 40 mW | 17.5 mW (15.9 at ss_cold, 19.1 at ff_hot) | tt | extracted array |
 | function_typical | at most 0.5 LSB | 0.019 LSB | tt, 256 samples | extracted array |
-| function | at most 1 LSB | 0.029 LSB | ss_cold, 32 samples across the boundary | extracted array |
+| function | at most 1 LSB | 0.027 LSB | ss_cold, 32 samples across the boundary | extracted array |
 | clamp_stability | at least 60 deg | 84.0 deg | ff_hot | extracted array |
 | refresh_stability | at least 60 deg | 70.9 deg | ss_cold | extracted array |
 | cell_array: residual | at most 0.25 LSB | 0.0020 LSB | ff_hot at 105 C | extracted array, `signoff/cell_array.toml` |
@@ -39,7 +39,7 @@ Figures from `bash .ci/run` in a clean clone of commit a8cceaa on 2026-12-20 (8 
 | flow_hold | at least 0 ns | 0.097 ns | fast Liberty corner, 5% derate | routed logic |
 | flow_violations | 0 | 0 | routing DRC, antenna and unrouted nets | routed logic |
 
-`signoff/cell_array.toml` signs off the drawn array: zero DRC errors in the kit's KLayout deck, an LVS match and the planted layout fault caught by LVS. Its residual row is met on the extracted array but stays open, because the refresh deck also holds `bias`, `cell_control` and `refresh_loop`, which are not drawn yet. Rows and parts not met or not built yet are listed in `signoff/pending`, which CI prints.
+`signoff/cell_array.toml` signs off the drawn array: zero DRC errors in the kit's KLayout deck, an LVS match and the planted layout fault caught by LVS. Its residual row is met on the extracted array but stays open, because the refresh deck also holds `bias`, `cell_control` and `refresh_loop`, which are not drawn. In `signoff/csdac.toml` the planted circuit fault on `refresh_loop` and the planted logic fault are caught, and the planted splitter fault, which moves the model's SFDR, stays open: the sign-off tool runs nothing for a fault aimed at the stretch row model_sfdr, so `make fault-model` stands in for it (below). Every open item is listed in `signoff/pending`, which CI prints.
 
 Beside the rows the benches print the review's figures, all from the same CI run:
 
@@ -76,19 +76,22 @@ The sigma must be at most 0.125 LSB. `make linearity-check` compares the compose
 
 ### Run times
 
-Measured in the CI run above, each ngspice run on one thread, with the two configurations and their benches side by side on 8 cores. CPU-minutes are the summed wall time of every ngspice run; up to 14 runs shared the 8 cores, so they are an upper bound. In a run of the dynamic bench alone at tt, outside CI, the trim search and the eight segments used 146 CPU-minutes.
+Measured in the CI run above, each ngspice run on one thread, with the two configurations and their benches side by side on 8 cores. The whole of `.ci/run` used 357 CPU-minutes, the summed processor time of every process that it started (read from the process tree every 10 s). The table gives each bench's runs, the wall minutes of one run, and the summed wall time of its ngspice runs, which is an upper bound on its CPU-minutes because 10 to 14 processes shared the 8 cores for most of the run. Alone on the machine, outside CI, the dynamic bench at tt used 146 CPU-minutes (measured before the resistors at position 15 were added), the model bench 14.3 (6.6 minutes wall), the flow 3.1 and the logic bench 0.2.
 
-| Bench | Runs | Minutes a run | CPU-minutes |
+| Bench | Runs | Minutes a run | CPU-minutes (upper bound) |
 |---|---|---|---|
-| linearity (17 trim decks, loaded pattern sweep in slot 16, forced check) | 3 corners x 8 samples | 2.0 to 4.0 | 67 |
-| refresh | 6 (3 corners, each also at 105 C) | 2.2 to 2.4 | 14 |
-| settling | 2 (ss_cold at -40 and 105 C) | 4.5 | 9 |
-| stability (with the `.noise` estimate) | 3 | 2.3 to 4.5 | 10 |
-| dynamic (trim search, margins deck, record segments side by side) | 3 (tt with 8 segments, ss_cold and ff_hot with 1) | 22.8 to 25.2 | 234 |
-| fault `circuit_calb_cap` (stability at 3 corners) | 3 | 1.1 to 2.6 | 6 |
+| dynamic (trim search, margins deck, record segments side by side) | 3 (tt with 8 segments, ss_cold and ff_hot with 1) | 30.5 to 33.4 | 307 |
+| linearity (17 trim decks, loaded pattern sweep in slot 16, forced check) | 3 corners x 8 samples | 2.6 to 4.5 | 83 |
+| model (static and dynamic block runs, then three Icarus runs of the model) | 1 (tt) | 10.1 | 27 |
+| refresh | 6 (3 corners, each also at 105 C) | 3.1 to 3.5 | 20 |
+| stability (with the `.noise` estimate) | 3 | 3.4 to 6.2 | 15 |
+| settling | 2 (ss_cold at -40 and 105 C) | 6.2 to 6.4 | 13 |
+| flow (stock OpenROAD flow on 2 cores, then its reports) | 1 | 5.9 | 6 |
+| logic (Icarus testbench and reset test) | 1 | 0.3 | 0.3 |
+| faults `circuit_calb_cap` (stability at 3 corners), `logic_hold_window`, `circuit_splitter_unit` (not run by the tool) | 3 + 1 | 0 to 4 | 8 |
 | `signoff/cell_array.toml` (DRC, LVS, extraction, refresh at 3 corners, layout fault) | 1 | 5 | 10 |
 
-The whole of `.ci/run` took 39.3 minutes (2359 s), over the 30-minute aim. The time goes to the typical-corner record: 256 samples of the whole DAC on transistors cost about 26 s of CPU a clock period with the extracted array (about 2,400 devices), so the eight segments of 42 clocks take 20 to 25 minutes side by side, and the linearity bench's 24 runs and the short records of the other corners share the cores with them. The record needs all 256 samples for its SFDR, and each segment carries ten clocks of pre-roll and replay. On a 2-core machine the same CI, some 300 CPU-minutes, would need about 150 minutes, past CI's 120-minute limit.
+The whole of `.ci/run` took 51.9 minutes (3115 s), over the 30-minute aim, and the rows do not allow less on this bench set. The run is bound by processor time: 357 CPU-minutes on 8 cores cannot take less than 45 minutes. The time goes to the typical-corner record: 256 samples of the whole DAC on transistors cost about 20 s of CPU a clock period with the extracted array (about 2,400 devices, of which the 17 `cell_control` blocks are 816), so its eight segments, each 39 clock periods after a pre-roll with the clock held, take 16 CPU-minutes each, and the short records at ss_cold and ff_hot, which the function row needs at every corner, cost as much as two more. The record needs all 256 samples for its SFDR, and its tolerance (reltol 1e-4, finding R6 of the design review) doubles the time points against reltol 1e-3 (177 s against 288 s for ten clocks, measured outside CI). The sign-off tool also starts the runs in the order of the rows, eight at a time, so the record at tt starts after the linearity bench's 24 runs, some 12 minutes in. On a 2-core machine the same CI would need about 180 minutes, past CI's 120-minute limit.
 
 ## Sign-off
 
