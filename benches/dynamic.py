@@ -4,8 +4,9 @@ The 272-clock record (16 lead-in clocks, then 256 samples, with the slot boundar
 as segments of 32 samples side by side, one ngspice run each on its own thread. A segment starts the
 synthesised logic at its own clock of slot 0 (every flip-flop's initial state), holds the clock for
 PRE_ROLL so that the bias nodes settle, and replays LEAD codes before its first sample. The typical corner runs all eight
-segments. The other corners, which judge only the code error, run the last one, which holds the
-boundary, the swap of the spare from position 0 to 1 and the VBC kick.
+segments, whose boundary is the swap of the spare from position 0 to 1 with its VBC kick. The other
+corners, which judge only the code error, run the last segment in slot 15, so their boundary is the
+worst handover, where cell 15 takes the splitter's input back from the spare.
 """
 
 import sys
@@ -30,6 +31,9 @@ BOUNDARY = 256
 HOLD_CLOSE, HOLD_OPEN = 16, 240
 SEGMENTS = {"tt": range(SAMPLES // SEGMENT)}
 SHORT_RECORD = range(SAMPLES // SEGMENT - 1, SAMPLES // SEGMENT)
+
+# the short record starts in slot 15, so its boundary is the 15-to-16 handover of the splitter's input
+SHORT_SLOT = 15
 
 
 def rising(n):
@@ -181,8 +185,10 @@ def main():
     holds, calb = static.trim_search(env)
 
     segments = list(SEGMENTS.get(env.corner, SHORT_RECORD))
+    slot = 0 if env.corner in SEGMENTS else SHORT_SLOT
     stop = rising(LEAD + SEGMENT + LATENCY + 1) + 1e-9
-    jobs = [(env.folder / f"segment{k}", "record", deck(env, holds, calb[static.SPARE], k, stop)) for k in segments]
+    jobs = [(env.folder / f"segment{k}", "record", deck(env, holds, calb[static.SPARE], k, stop, slot))
+            for k in segments]
     logs = spice.run_parallel(jobs + [(env.folder / "margins", "margins", margins_deck(env))])
     margins = spice.values(logs[-1], "sat_margin_")
 
