@@ -1,4 +1,4 @@
-"""Static INL and DNL after calibration, composed from element currents into 50 ohm loads in all 17 slot states."""
+"""Static INL and DNL after calibration, composed from element currents into loaded outputs in all 17 slot states."""
 
 import argparse
 import sys
@@ -188,9 +188,12 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--check", action="store_true",
                         help="also sweep all 1024 codes loaded in slot 16 and compare")
+    parser.add_argument("--load", type=float, default=static.LOAD_OHMS, metavar="OHMS",
+                        help="load on each output, for a run at the output compliance")
     parser.add_argument("--summary", nargs="+", metavar="FOLDER",
                         help="summarise the runs of signoff sim output folders instead")
     arguments = parser.parse_args()
+    static.LOAD_OHMS = arguments.load
     try:
         if arguments.summary:
             summary(arguments.summary)

@@ -5,12 +5,11 @@ csdac full-scale step, code 0 to 1023
 * supplies, reference and clock
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
-vclkbuf VCLK 0 {vddd}
 iref VDDA IREF dc 50u
 * the clock starts high, so the latches are transparent at the operating point
 vclk CLKS 0 pulse({vddd} 0 0.975n 50p 50p 2.45n 5n)
 rclk CLKS CLKR 50
-xclkin CLK CLKR VCLK 0 sg13g2_buf_4
+xclkin CLK CLKR VDDD 0 sg13g2_buf_4
 vrst RST_N 0 pwl(0 0 0.5n 0 0.6n {vddd})
 
 * slot 0 starts at the second rising edge, and the step reaches the latches at the fourth
@@ -53,7 +52,8 @@ cloadn OUTN 0 2p
 
 .control
 set noaskquit
-tran 20p 24.5n 0 100p
+* the final code is held for eight more periods, so a tail longer than one period is seen
+tran 20p 64.5n 0 100p
 linearize v(outp) v(outn) v(clk) v(sel0) v(sel16)
 wrdata settling.txt v(outp)-v(outn) v(clk) v(sel0) v(sel16)
 .endc

@@ -11,6 +11,8 @@ from csdac import measure, spice
 STEP_EDGE = 18.5e-9
 PERIOD = 5e-9
 CODES = 1023
+HELD = 9
+READ_EARLY = 0.1e-9
 
 
 def main():
@@ -33,17 +35,28 @@ def main():
     if np.interp(edge, time, slot0) < half or np.interp(edge, time, slot16) > half:
         raise ValueError("the step does not fall in slot 0")
 
-    # the settled level is the one at the end of the step's clock period, as in the dynamic
-    # record, because every later clock edge adds its own feedthrough
+    # the final value is read at the end of the last period that the code is held, at the same
+    # clock phase as the step's own period, because every clock edge adds its own feedthrough
     initial = output[(time > edge - 4e-9) & (time < edge)]
     if initial.size < 10:
         raise ValueError("too little output before the step")
-    period = (time >= edge - 0.05e-9) & (time < edge + PERIOD - 0.1e-9)
-    final = output[period][-1]
+    phases = edge + PERIOD * np.arange(1, HELD + 1) - READ_EARLY
+    if phases[-1] > time[-1]:
+        raise ValueError(f"the run ends before the code has been held for {HELD} periods")
+    samples = np.interp(phases, time, output)
+    final = samples[-1]
     lsb = abs(final - initial.mean()) / CODES
-    settle = measure.settle_time(time[period], output[period], edge, 0.5 * lsb, target=final)
+    tolerance = 0.5 * lsb
+
+    # settling within the step's period, then a tail that a later period still shows
+    period = (time >= edge - 0.05e-9) & (time < phases[0])
+    settle = measure.settle_time(time[period], output[period], edge, tolerance, target=final)
+    late = np.flatnonzero(np.abs(samples[:-1] - final) > tolerance)
+    if late.size:
+        settle = max(settle, phases[late[-1] + 1] - edge)
     print(f"settle_ns = {settle * 1e9:.4f}")
     print(f"step_mv = {(final - initial.mean()) * 1e3:.3f}")
+    print(f"tail_lsb = {np.abs(samples[:-1] - final).max() / lsb:.4f}")
 
 
 if __name__ == "__main__":

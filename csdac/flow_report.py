@@ -13,6 +13,9 @@ PATH_TYPE_LINE = re.compile(r"^Path Type: (\S+)\s*$", re.M)
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
 DRC_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_FIELDS = ("nets checked", "unrouted nets", "antenna nets")
+POWER_SECTION = "finish report_power"
+POWER_CORNERS = ("slow", "fast")
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$")
 
 
 class ReportError(ValueError):
@@ -81,6 +84,37 @@ def route_checks(text):
     return fields["unrouted nets"], fields["antenna nets"]
 
 
+def logic_power(text):
+    """Total power of each corner in the final report, in watts, at the SDC's clock."""
+    sections = text.split(POWER_SECTION)
+    if len(sections) != 2:
+        raise ReportError("the final report has no single power section")
+    body = sections[1].split("=" * 20)[0]
+
+    power, corner = {}, None
+    for line in body.splitlines():
+        if line.startswith("Corner: "):
+            corner = line.split(": ", 1)[1].strip()
+            continue
+        found = POWER_TOTAL.match(line)
+        if line.startswith("Total") and not found:
+            raise ReportError(f"unreadable power line {line!r}")
+        if found:
+            if corner is None or corner in power:
+                raise ReportError("a power total has no corner of its own")
+            try:
+                internal, switching, leakage, total = (float(value) for value in found.groups())
+            except ValueError as error:
+                raise ReportError(f"unreadable power line {line!r}") from error
+            if total <= 0 or abs(internal + switching + leakage - total) > 0.02 * total:
+                raise ReportError(f"the power total of corner {corner} is not its sum")
+            power[corner] = total
+    missing = [name for name in POWER_CORNERS if name not in power]
+    if missing:
+        raise ReportError(f"the power report lacks corner {', '.join(missing)}")
+    return power
+
+
 def _read(path):
     try:
         return Path(path).read_text()
@@ -97,6 +131,7 @@ def figures(work):
     hold = worst_slack(_read(reports / "6_hold_fast.rpt"), "fast", "min")
     drc = drc_violations(_read(reports / "5_route_drc.rpt"), _read(logs / "5_2_route.log"))
     unrouted, antenna = route_checks(_read(reports / "6_route_checks.rpt"))
+    power = logic_power(_read(reports / "6_finish.rpt"))
     return {
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
@@ -104,6 +139,9 @@ def figures(work):
         "antenna_violations": antenna,
         "unrouted_nets": unrouted,
         "violations": drc + antenna + unrouted,
+        "power_slow_mw": power["slow"] * 1e3,
+        "power_fast_mw": power["fast"] * 1e3,
+        "power_mw": max(power.values()) * 1e3,
     }
 
 

@@ -54,6 +54,32 @@ unrouted nets: 1
 antenna nets: 3
 """
 
+FINISH_REPORT = """==========================================================================
+finish report_power
+--------------------------------------------------------------------------
+Corner: slow
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             6.95e-04   2.77e-06   1.82e-07   6.98e-04  70.4%
+Clock                  1.31e-04   1.42e-04   4.35e-08   2.73e-04  27.6%
+----------------------------------------------------------------
+Total                  8.33e-04   1.57e-04   3.48e-07   9.91e-04 100.0%
+                          84.1%      15.8%       0.0%
+Corner: fast
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             1.04e-03   4.15e-06   9.94e-08   1.05e-03  69.7%
+Clock                  2.12e-04   2.12e-04   3.00e-08   4.25e-04  28.3%
+----------------------------------------------------------------
+Total                  1.27e-03   2.35e-04   2.00e-07   1.50e-03 100.0%
+                          84.4%      15.6%       0.0%
+
+==========================================================================
+finish report_design_area
+"""
+
 
 def write_run(folder):
     reports = folder / "reports" / flow_report.STAGE
@@ -67,6 +93,7 @@ def write_run(folder):
     (reports / "5_route_drc.rpt").write_text(DRC_REPORT)
     (logs / "5_2_route.log").write_text(ROUTE_LOG)
     (reports / "6_route_checks.rpt").write_text(ROUTE_CHECKS)
+    (reports / "6_finish.rpt").write_text(FINISH_REPORT)
     return reports, logs
 
 
@@ -138,6 +165,35 @@ def test_garbled_route_checks_raise(text):
         flow_report.route_checks(text)
 
 
+# power
+
+def test_power_of_each_corner_in_watts():
+    power = flow_report.logic_power(FINISH_REPORT)
+    assert power == {"slow": pytest.approx(9.91e-4), "fast": pytest.approx(1.50e-3)}
+
+
+def test_corners_in_either_order_keep_their_own_totals():
+    slow, fast = FINISH_REPORT.split("Corner: fast\n")
+    head, slow_body = slow.split("Corner: slow\n")
+    fast_body, tail = fast.split("\n\n", 1)
+    swapped = head + "Corner: fast\n" + fast_body + "\nCorner: slow\n" + slow_body.rstrip("\n") + "\n\n" + tail
+    power = flow_report.logic_power(swapped)
+    assert power == {"slow": pytest.approx(9.91e-4), "fast": pytest.approx(1.50e-3)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    FINISH_REPORT.replace("finish report_power", "finish report_other"),
+    FINISH_REPORT.replace("Corner: fast\n", ""),
+    FINISH_REPORT.replace("1.50e-03 100.0%", "1.5Oe-03 100.0%"),
+    FINISH_REPORT.replace("1.50e-03 100.0%", "3.00e-03 100.0%"),
+    FINISH_REPORT.replace("Total                  8.33e-04", "Total                  8.33e-04 extra"),
+])
+def test_garbled_power_report_raises(text):
+    with pytest.raises(ReportError):
+        flow_report.logic_power(text)
+
+
 # whole run
 
 def test_figures_of_a_run(tmp_path):
@@ -149,10 +205,12 @@ def test_figures_of_a_run(tmp_path):
     assert values["unrouted_nets"] == 1
     assert values["antenna_violations"] == 3
     assert values["violations"] == 6
+    assert values["power_mw"] == pytest.approx(1.50)
+    assert values["power_slow_mw"] == pytest.approx(0.991)
 
 
 @pytest.mark.parametrize("name", [
-    "6_setup_slow.rpt", "6_hold_fast.rpt", "5_route_drc.rpt", "6_route_checks.rpt"])
+    "6_setup_slow.rpt", "6_hold_fast.rpt", "5_route_drc.rpt", "6_route_checks.rpt", "6_finish.rpt"])
 def test_missing_report_raises(tmp_path, name):
     reports, _ = write_run(tmp_path)
     (reports / name).unlink()
@@ -176,6 +234,9 @@ def test_cli_prints_the_figures(tmp_path):
         "antenna_violations = 3",
         "unrouted_nets = 1",
         "violations = 6",
+        "power_slow_mw = 0.991",
+        "power_fast_mw = 1.500",
+        "power_mw = 1.500",
     ]
 
 
