@@ -22,7 +22,7 @@ MAX_STEP = 1e-9
 LEAD_IN = 16
 SAMPLES = 256
 SEGMENT = 32
-LEAD = 4
+LEAD = 2
 CYCLES = 13
 LATENCY = 2
 OFFSET = 0.3e-9
@@ -100,13 +100,12 @@ LOGIC_OUTPUTS = ([f"T{i}" for i in range(15)] + [f"B{i}" for i in range(6)]
 
 
 def whole_dac():
-    """Supplies, reference, the clock's input buffer from CLKR, csdac_analog and its loads."""
+    """Supplies, reference, the clock's input buffer on VDDD, csdac_analog and its loads."""
     return [
         "vdda VDDA 0 {vdd}",
         "vddd VDDD 0 {vddd}",
-        "vclkbuf VCLK 0 {vddd}",
         "iref VDDA IREF dc 50u",
-        "xclkin CLK CLKR VCLK 0 sg13g2_buf_4",
+        "xclkin CLK CLKR VDDD 0 sg13g2_buf_4",
         "xdac VDDA VDDD 0 IREF CLK CLKL " + " ".join(LOGIC_OUTPUTS) + " OUTP OUTN csdac_analog",
         "rloadp OUTP 0 50",
         "rloadn OUTN 0 50",
@@ -219,6 +218,9 @@ def main():
 
     if len(segments) * SEGMENT == SAMPLES:
         print(f"sfdr_dbc = {measure.sfdr_dbc(averages, CYCLES):.2f}")
+        # the sample of code clock BOUNDARY - LATENCY is the first one averaged after the boundary's edge
+        for name, value in measure.record_figures(expected, averages, CYCLES, BOUNDARY - LATENCY - LEAD_IN).items():
+            print(f"{name} = {value:.5g}")
     print(f"code_error_lsb = {measure.code_error_lsb(expected, settled):.4f}")
     print(f"power_mw = {np.mean(power) * 1e3:.3f}")
     print(f"vbc_kick_mv = {kick * 1e3:.3f}")

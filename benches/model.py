@@ -8,9 +8,15 @@ transistor record's conditions, on a record of sixteen refresh periods, and on a
 every code.
 """
 
+import argparse
+import ast
+import json
+import operator
 import re
 import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -33,6 +39,9 @@ FIRST_EVENT = 4
 BOUNDARIES = [("thermometer", 0, 512), ("thermometer_full", 0, 1023), ("splitter", 15, 512)]
 PRE_ROLL = 0.2e-6
 BASELINE = 3
+
+# the record's first sample after its slot boundary, as the dynamic bench counts it
+BOUNDARY_SAMPLE = dynamic.BOUNDARY - dynamic.LATENCY - dynamic.LEAD_IN
 
 # long record: sixteen refresh periods after two for calibration, tone near 10 MHz
 LONG_PERIODS = 16
@@ -190,6 +199,31 @@ def boundary_error(folder, lsb_volt):
     return after - before.mean(), float(before.mean())
 
 
+def boundary_parameters(errors):
+    """Position handover, VBC kick and splitter handover of every tap from the boundary runs.
+
+    Each error comes with the output level before the boundary, in LSB. At codes 512 and 1023
+    the two positions that change their cell at the 0-to-1 boundary are both on OUTP, so the
+    difference of the two runs over the difference of their levels is the relative gain step
+    (the kick), and each position holds half of what the kick leaves at code 512. At code 512
+    the splitter's whole input is on OUTN, so its handover is the error with its sign turned.
+    """
+    both, level = errors["thermometer"]
+    full, full_level = errors["thermometer_full"]
+    splitter, _ = errors["splitter"]
+    if not len(both) == len(full) == len(splitter) == TAPS:
+        raise ValueError(f"each boundary run needs {TAPS} samples")
+    if full_level == level:
+        raise ValueError("the two thermometer boundary runs have the same output level")
+    kick = (np.asarray(full) - np.asarray(both)) / (full_level - level)
+    parameters = {}
+    for tap in range(TAPS):
+        parameters[("handover", 0, tap)] = (both[tap] - kick[tap] * level) / 2
+        parameters[("kick", 0, tap)] = kick[tap]
+        parameters[("handover_splitter", 0, tap)] = -splitter[tap]
+    return parameters
+
+
 def refresh_deck(env):
     """The refresh bench's slot of cell 4, also printing its signed error and drift."""
     text = (spice.ROOT / "benches/refresh.sp").read_text().replace("$ROOT", str(spice.ROOT))
@@ -238,27 +272,51 @@ def static_parameters(env):
         parameters[("thermo_share", p, 0)] = offset / served[p]
         parameters[("thermo_conductance", p, 0)] = -slope / offset
 
-    # binary weights by least squares over the 64 codes at each thermometer level
-    table = linearity.binary_table(sweep, walk)
+    outp = [float(np.mean(sweep["outp"][[sum(t) == level for t, _ in walk]])) for level in static.BINARY_LEVELS]
+    parameters.update(binary_parameters(linearity.binary_table(sweep, walk), outp, served[15]))
+    parameters.update(droop_parameters(forced["first"], forced["second"], linearity.DROOP_WINDOW, unit))
+    return parameters, served, unit, holds
+
+
+def binary_parameters(table, outp, feed):
+    """Binary shares, their output conductances and the dump share from the binary segment's table.
+
+    Each row of table is the current into OUTP at the 64 binary codes at one thermometer level, with
+    OUTP at outp. The weights come by least squares over the 64 codes, the shares from the middle
+    level, and the conductance from the change of each weight between the outer levels.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 64 or table.shape[0] < 3 or not np.all(np.isfinite(table)):
+        raise ValueError(f"the binary table must hold three or more finite rows of 64, got {table.shape}")
+    if len(outp) != table.shape[0] or outp[-1] == outp[0]:
+        raise ValueError("the binary table needs an output voltage for each row, and two distinct ones")
     codes = np.arange(64)
     bits = np.column_stack([(codes >> b) & 1 for b in range(6)] + [np.ones(64)])
     weights = [np.linalg.lstsq(bits, row, rcond=None)[0][:6] for row in table]
-    levels = np.array(static.BINARY_LEVELS)
-    outp = [float(np.mean(sweep["outp"][[sum(t) == level for t, _ in walk]])) for level in levels]
-    middle = weights[1]
+    middle = weights[len(weights) // 2]
+    parameters = {}
     for b in range(6):
-        parameters[("binary_share", b, 0)] = middle[b] / served[15]
+        parameters[("binary_share", b, 0)] = middle[b] / feed
         slope = (weights[-1][b] - weights[0][b]) / (outp[-1] - outp[0])
         parameters[("binary_conductance", b, 0)] = -slope / middle[b]
-    parameters[("dump_share", 0, 0)] = 1.0 - float(np.sum(middle)) / served[15]
+    parameters[("dump_share", 0, 0)] = 1.0 - float(np.sum(middle)) / feed
+    return parameters
 
-    rate = (np.array(forced["second"]) - np.array(forced["first"])) / linearity.DROOP_WINDOW
+
+def droop_parameters(first, second, window, unit):
+    """Drift of each cell in LSB a microsecond, from the element currents at the ends of two windows.
+
+    The six binary elements share cell 15, whose 63 LSB in them stand for its 64, and the spare,
+    which serves no element in slot 16, takes the mean of the others.
+    """
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.shape != (len(static.ELEMENTS),) or second.shape != first.shape:
+        raise ValueError(f"droop needs {len(static.ELEMENTS)} element currents at each time")
+    rate = (second - first) / window
     cell_rate = {int(e[1:]): rate[i] for i, e in enumerate(static.ELEMENTS) if e[0] == "t"}
-    cell_rate[15] = rate[15:].sum() * 64 / 63
+    cell_rate[15] = rate[static.THERMOMETER:].sum() * 64 / 63
     cell_rate[static.SPARE] = float(np.mean(list(cell_rate.values())))
-    for c in range(static.CELLS):
-        parameters[("droop_per_us", c, 0)] = cell_rate[c] * 1e-6 / unit
-    return parameters, served, unit, holds
+    return {("droop_per_us", c, 0): cell_rate[c] * 1e-6 / unit for c in range(static.CELLS)}
 
 
 def write_parameters(path, parameters):
@@ -353,14 +411,7 @@ def main():
             parameters[("toggle_down", e, tap)] = down[e, tap]
 
     errors = {name: boundary_error(env.folder / f"boundary_{name}", lsb_volt) for name, _, _ in BOUNDARIES}
-    both, level = errors["thermometer"]
-    full, full_level = errors["thermometer_full"]
-    splitter, _ = errors["splitter"]
-    kick = (full - both) / (full_level - level)
-    for tap in range(TAPS):
-        parameters[("handover", 0, tap)] = both[tap] / 2
-        parameters[("kick", 0, tap)] = kick[tap]
-        parameters[("handover_splitter", 0, tap)] = -splitter[tap]
+    parameters.update(boundary_parameters(errors))
 
     # the model on the record, the long record and the ramp
     compile_model(env.folder)
@@ -374,6 +425,8 @@ def main():
     inl, dnl = ramp_inl_dnl(env.folder, parameters)
 
     print(f"record_sfdr_dbc = {measure.sfdr_dbc(samples, dynamic.CYCLES):.2f}")
+    for name, value in measure.record_figures(dynamic.SINE, samples, dynamic.CYCLES, BOUNDARY_SAMPLE).items():
+        print(f"record_{name} = {value:.5g}")
     print(f"sfdr_dbc = {measure.sfdr_dbc(long_samples, LONG_CYCLES):.2f}")
     print(f"refresh_spur_dbc = {refresh_spur_dbc(long_samples, LONG_CYCLES, LONG_PERIODS):.2f}")
     print(f"inl_lsb = {measure.max_abs(inl):.4f}")
@@ -386,9 +439,9 @@ def main():
     print(f"toggle_thermometer_down_lsb = {down[0, 0]:.4f}")
     print(f"toggle_b0_up_lsb = {up[1, 0]:.4f}")
     print(f"toggle_b0_down_lsb = {down[1, 0]:.4f}")
-    print(f"handover_lsb = {both[0] / 2:.4f}")
-    print(f"handover_splitter_lsb = {-splitter[0]:.4f}")
-    print(f"kick_first_ppm = {kick[0] * 1e6:.2f}")
+    print(f"handover_lsb = {parameters[('handover', 0, 0)]:.4f}")
+    print(f"handover_splitter_lsb = {parameters[('handover_splitter', 0, 0)]:.4f}")
+    print(f"kick_first_ppm = {parameters[('kick', 0, 0)] * 1e6:.2f}")
     print("parameters from block runs at this corner:")
     print("  cell_before, spare_shift, thermo_share, thermo_conductance, binary_share, binary_conductance,")
     print("  dump_share: static trim search and loaded slot 16 sweeps (slot*/sweep.txt)")
@@ -400,9 +453,157 @@ def main():
     print("  handover_splitter: clock-stopped boundary 15 to 16 at code 512 (boundary_splitter)")
 
 
+def logged_figures(path):
+    """The 'name = number' lines of a bench's log."""
+    text = Path(path).read_text(errors="replace")
+    found = {}
+    for match in re.finditer(r"^(\w+) = (\S+)$", text, re.MULTILINE):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise ValueError(f"{path}: unreadable figure in {match.group(0)!r}") from error
+    if not found:
+        raise ValueError(f"{path} holds no figure")
+    return found
+
+
+def transistor_figures(folder):
+    """The dynamic bench's record figures, from the eight segments of one of its runs at tt."""
+    folder = Path(folder)
+    expected, averages = [], []
+    for segment in dynamic.SEGMENTS["tt"]:
+        codes, means, _, _, _ = dynamic.read_segment(folder / f"segment{segment}", segment)
+        expected += codes
+        averages += means
+    figures = {"sfdr_dbc": measure.sfdr_dbc(averages, dynamic.CYCLES)}
+    figures.update(measure.record_figures(expected, averages, dynamic.CYCLES, BOUNDARY_SAMPLE))
+    return figures
+
+
+def configuration(path):
+    """The figure of every [[spec]] row and every [[goal]] of a configuration and what it includes."""
+    path = Path(path)
+    data = tomllib.loads(path.read_text())
+    rows, goals = {}, []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_rows, more_goals = configuration(spice.ROOT / name)
+        rows.update(more_rows)
+        goals += more_goals
+    rows.update({row["name"]: row["figure"] for row in data.get("spec", []) if "figure" in row})
+    return rows, goals + data.get("goal", [])
+
+
+FORMULA_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+                     ast.Div: operator.truediv, ast.Pow: operator.pow}
+FORMULA_FUNCTIONS = {"abs": abs, "min": min, "max": max}
+
+
+def formula_value(formula, values):
+    """A goal's formula of spec.ROW figures, numbers, + - * / **, abs, min and max."""
+    def value(node):
+        if isinstance(node, ast.Attribute) and ast.unparse(node).startswith("spec."):
+            name = ast.unparse(node)
+            if name not in values:
+                raise ValueError(f"{formula!r}: no figure {name}")
+            return values[name]
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in FORMULA_OPERATORS:
+            return FORMULA_OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FORMULA_FUNCTIONS:
+            return FORMULA_FUNCTIONS[node.func.id](*map(value, node.args))
+        raise ValueError(f"{formula!r}: {ast.unparse(node)} is not a figure, a number or an operation")
+    return float(value(ast.parse(formula.strip(), mode="eval").body))
+
+
+def agreement(config, record, models):
+    """Every goal of the configuration for each model run, against one transistor record.
+
+    record is a sign-off run's report.json, whose spec figures hold the model of that run as
+    well, or a dynamic run's folder at tt. models maps a label to a model run's log.
+    """
+    rows, goals = configuration(config)
+
+    def of_bench(bench, figures):
+        return {f"spec.{row}": figures[figure.split(".", 1)[1]] for row, figure in rows.items()
+                if figure.startswith(bench + ".") and figure.split(".", 1)[1] in figures}
+
+    record = Path(record)
+    judged = {}
+    if record.suffix == ".json":
+        figures = json.loads(record.read_text())["figures"]
+        judged["model of that run"] = {name: value for name, value in figures.items() if name.startswith("spec.")}
+        transistors = {f"spec.{row}": figures[f"spec.{row}"] for row, figure in rows.items()
+                       if figure.startswith("dynamic.") and f"spec.{row}" in figures}
+    else:
+        transistors = of_bench("dynamic", transistor_figures(record))
+    for label, log in models.items():
+        judged[label] = transistors | of_bench("model", logged_figures(log))
+
+    # the goals that name a figure of the model bench
+    about_model = [goal for goal in goals if "value" in goal and any(
+        rows.get(ast.unparse(node).removeprefix("spec."), "").startswith("model.")
+        for node in ast.walk(ast.parse(goal["value"].strip(), mode="eval")) if isinstance(node, ast.Attribute))]
+    if not about_model:
+        raise ValueError(f"{config} has no goal on a figure of the model bench")
+
+    lines = []
+    for label, values in judged.items():
+        lines.append(label)
+        for goal in about_model:
+            found = formula_value(goal["value"], values)
+            bounds = []
+            if "max" in goal:
+                bounds.append(f"at most {goal['max']:g}")
+            if "min" in goal:
+                bounds.append(f"at least {goal['min']:g}")
+            met = goal.get("min", -np.inf) <= found <= goal.get("max", np.inf)
+            lines.append(f"  {goal['figure']} = {found:.4f} ({', '.join(bounds) or 'no bound'}): "
+                         f"{'met' if met else 'missed'}")
+    return lines
+
+
+def fault_table(clean, faulted):
+    """The model bench's figures, clean and faulted, and the phase margins of its stability deck run.
+
+    The noise run is the stability bench's own deck, so its margins are the stability rows' figures
+    at the model bench's corner.
+    """
+    lines = [f"{'figure':<36} {'clean':>12} {'faulted':>12}"]
+    for prefix, log in (("model.", "command.log"), ("stability.", "noise/noise.log")):
+        before, after = logged_figures(Path(clean) / log), logged_figures(Path(faulted) / log)
+        for figure in before:
+            if figure in after and (prefix == "model." or figure.endswith("_pm_deg")):
+                lines.append(f"{prefix + figure:<36} {before[figure]:>12.5g} {after[figure]:>12.5g}")
+    return lines
+
+
+def command_line(argv):
+    parser = argparse.ArgumentParser(prog="python3 benches/model.py")
+    modes = parser.add_mutually_exclusive_group(required=True)
+    modes.add_argument("--agreement", nargs="+", metavar=("RECORD", "LABEL=LOG"),
+                       help="judge each model run's log by the goals against a record")
+    modes.add_argument("--fault", nargs=2, metavar=("CLEAN", "FAULTED"),
+                       help="two model run folders, clean and with a planted fault")
+    parser.add_argument("--config", default=str(spice.ROOT / "signoff/csdac.toml"))
+    arguments = parser.parse_args(argv)
+    if arguments.fault:
+        return fault_table(*arguments.fault)
+    record, *pairs = arguments.agreement
+    if any("=" not in pair for pair in pairs):
+        parser.error("each model run is given as LABEL=LOG")
+    return agreement(arguments.config, record, dict(pair.split("=", 1) for pair in pairs))
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except (spice.SimulationError, ValueError, OSError) as error:
+        if len(sys.argv) > 1:
+            print("\n".join(command_line(sys.argv[1:])))
+        else:
+            main()
+    except (spice.SimulationError, ValueError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -180,6 +180,99 @@ def sfdr_dbc(samples, cycles=13):
     return float(20.0 * np.log10(fundamental / spur))
 
 
+def _fit(codes, samples):
+    codes = _vector(codes, "codes", minimum=8)
+    samples = _vector(samples, "samples", size=codes.size)
+    if np.ptp(codes) == 0.0:
+        raise ValueError("codes must not all be equal")
+    basis = np.column_stack((codes, np.roll(codes, 1), np.ones(codes.size)))
+    taps, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < 3:
+        raise ValueError("the codes and their delayed copy are not independent, so no delay can be fitted")
+    gain = taps[0] + taps[1]
+    if abs(gain) * np.ptp(codes) <= 1e-9 * np.max(np.abs(samples)):
+        raise ValueError("the samples do not follow the codes")
+    return (samples - basis @ taps) / gain, samples / gain
+
+
+def record_error(codes, samples):
+    """Samples less a least-squares fit of gain, offset and one delay tap on the codes, in LSB.
+
+    The record is taken as one period of a coherent tone, so the delay tap of the first sample
+    is the last code. One LSB is the fit's gain at DC, the sum of its two taps.
+    """
+    return _fit(codes, samples)[0]
+
+
+def _bins(values):
+    """Complex amplitude of each bin up to Nyquist, so a cosine of amplitude A reads A."""
+    spectrum = np.fft.rfft(values) * 2.0 / values.size
+    spectrum[0] /= 2.0
+    if values.size % 2 == 0:
+        spectrum[-1] /= 2.0
+    return spectrum
+
+
+def _cycles(cycles, count):
+    cycles = _scalar(cycles, "cycles")
+    if cycles != int(cycles) or not 1 <= cycles < count // 2:
+        raise ValueError(f"cycles must be a whole number from 1 to {count // 2 - 1}, got {cycles:g}")
+    return int(cycles)
+
+
+def error_spur(codes, samples, cycles):
+    """Largest bin of the record error's spectrum against the tone, in dBc, and its bin.
+
+    Every bin but DC counts, the tone's own included.
+    """
+    error, scaled = _fit(codes, samples)
+    cycles = _cycles(cycles, error.size)
+    tone = abs(_bins(scaled)[cycles])
+    spectrum = np.abs(_bins(error))
+    largest = int(np.argmax(spectrum[1:])) + 1
+    if spectrum[largest] == 0.0:
+        return -math.inf, largest
+    return float(20.0 * np.log10(spectrum[largest] / tone)), largest
+
+
+def harmonic(codes, samples, cycles, order):
+    """The record error's component at a harmonic of the tone, in LSB, referred to the tone's phase.
+
+    An error of A cos(order * (w n + phi) + theta) beside a tone cos(w n + phi) reads A exp(j theta),
+    so the figure does not move with the record's delay.
+    """
+    error, scaled = _fit(codes, samples)
+    count = error.size
+    cycles = _cycles(cycles, count)
+    if isinstance(order, (bool, np.bool_)) or int(order) != order or order < 2:
+        raise ValueError(f"order must be a whole number of 2 or more, got {order!r}")
+    alias = int(order) * cycles % count
+    if alias == 0 or 2 * alias == count:
+        raise ValueError(f"harmonic {order} of bin {cycles} falls on DC or Nyquist in {count} samples")
+    n = np.arange(count)
+    tone = _bins(scaled)[cycles]
+    component = 2.0 / count * np.sum(error * np.exp(-2j * np.pi * order * cycles * n / count))
+    return complex(component * np.exp(-1j * order * np.angle(tone)))
+
+
+def record_figures(codes, samples, cycles, boundary):
+    """The record error's figures: its largest bin, its second and third harmonics and one sample.
+
+    boundary is the index of the first sample after the slot boundary.
+    """
+    error = record_error(codes, samples)
+    if isinstance(boundary, (bool, np.bool_)) or int(boundary) != boundary or not 0 <= boundary < error.size:
+        raise ValueError(f"boundary must be a sample index from 0 to {error.size - 1}, got {boundary!r}")
+    spur, spur_bin = error_spur(codes, samples, cycles)
+    figures = {"error_spur_dbc": spur, "error_spur_bin": spur_bin}
+    for order in (2, 3):
+        component = harmonic(codes, samples, cycles, order)
+        figures[f"error_h{order}_re_lsb"] = component.real
+        figures[f"error_h{order}_im_lsb"] = component.imag
+    figures["boundary_error_lsb"] = float(error[int(boundary)])
+    return figures
+
+
 def settle_time(t, v, t_step, tolerance, target=None):
     t = _vector(t, "t", minimum=3)
     v = _vector(v, "v", size=t.size)

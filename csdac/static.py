@@ -300,6 +300,9 @@ def forced_run(env, holds, window=1e-6):
     for label, at in times.items():
         for element in ELEMENTS:
             script.append(f"meas tran {label}_{element} find i(vp_{element}) at={at:.4e}")
+    # meas prints seven digits, too few for the droop, so the change is printed from the deck
+    for element in ELEMENTS:
+        script += [f"let change_{element} = second_{element} - first_{element}", f"print change_{element}"]
     for node in ["POS0"] + [f"COMB{i}" for i in range(BINARY)] + ["COMDUMP"]:
         script.append(f"meas tran com_{node.lower()} find v({node}) at={times['early']:.4e}")
     deck = env.preamble("csdac forced outputs") + "\n".join(
@@ -309,4 +312,6 @@ def forced_run(env, holds, window=1e-6):
     for label in times:
         found = spice.values(text, f"{label}_")
         currents[label] = [found[element] for element in ELEMENTS]
+    change = spice.values(text, "change_")
+    currents["second"] = [first + change[element] for first, element in zip(currents["first"], ELEMENTS)]
     return currents, spice.values(text, "com_")

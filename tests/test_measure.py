@@ -104,6 +104,112 @@ def test_wrong_fundamental_bin_is_obvious():
     assert measure.sfdr_dbc(record([(26, -62.0)]), 12) < 0.0
 
 
+# record error
+
+def quantised_sine(count=256, cycles=13):
+    return np.clip(np.round(511.5 + 511.5 * np.sin(2 * np.pi * cycles * np.arange(count) / count)), 0, 1023)
+
+
+def distorted(codes, harmonics, volt_per_lsb=-2.4e-3, offset=0.03, delay=0.3, cycles=13):
+    """The codes through a gain, an offset and a fractional delay, with harmonics in LSB referred to the tone."""
+    n = np.arange(codes.size)
+    delayed = (1 - delay) * codes + delay * np.roll(codes, 1)
+    phase = np.angle(np.sum(delayed * np.exp(-2j * np.pi * cycles * n / codes.size)))
+    tone = 2 * np.pi * cycles * n / codes.size + phase
+    error = np.zeros(codes.size)
+    for order, amplitude, degrees in harmonics:
+        error += amplitude * np.cos(order * tone + np.radians(degrees))
+    return offset + volt_per_lsb * (delayed + error)
+
+
+def level_dbc(amplitude):
+    return 20 * np.log10(amplitude / 511.5)
+
+
+def test_fitted_record_has_no_error():
+    codes = quantised_sine()
+    error = measure.record_error(codes, distorted(codes, []))
+    assert np.abs(error).max() < 1e-9
+    assert measure.error_spur(codes, distorted(codes, []), 13)[0] < -200
+
+
+@pytest.mark.parametrize("order, amplitude, degrees", [(2, 0.08, 40.0), (3, 0.05, -120.0), (2, 0.2, 175.0)])
+def test_known_harmonic_comes_back_in_level_and_phase(order, amplitude, degrees):
+    codes = quantised_sine()
+    samples = distorted(codes, [(order, amplitude, degrees)])
+    component = measure.harmonic(codes, samples, 13, order)
+    assert 20 * np.log10(abs(component) / amplitude) == pytest.approx(0.0, abs=0.5)
+    assert np.degrees(np.angle(component * np.exp(-1j * np.radians(degrees)))) == pytest.approx(0.0, abs=5.0)
+    spur, spur_bin = measure.error_spur(codes, samples, 13)
+    assert spur_bin == order * 13
+    assert spur == pytest.approx(level_dbc(amplitude), abs=0.5)
+
+
+def test_flipped_harmonic_flips_its_component():
+    codes = quantised_sine()
+    up = measure.harmonic(codes, distorted(codes, [(2, 0.08, 30.0)]), 13, 2)
+    down = measure.harmonic(codes, distorted(codes, [(2, -0.08, 30.0)]), 13, 2)
+    assert abs(up + down) < 0.01 * abs(up)
+    assert up.real > 0.06 and down.real < -0.06
+
+
+def test_harmonic_stays_with_the_tone_when_the_record_is_delayed():
+    codes = quantised_sine()
+    samples = distorted(codes, [(3, 0.06, 70.0)])
+    shifted = measure.harmonic(np.roll(codes, 5), np.roll(samples, 5), 13, 3)
+    assert shifted == pytest.approx(measure.harmonic(codes, samples, 13, 3), abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-76.0, -80.0), (-80.0, -76.0)])
+def test_largest_error_bin_below_or_above(first, second):
+    codes = quantised_sine()
+    samples = distorted(codes, [(2, 511.5 * 10 ** (first / 20), 0.0), (3, 511.5 * 10 ** (second / 20), 90.0)])
+    spur, spur_bin = measure.error_spur(codes, samples, 13)
+    assert spur == pytest.approx(-76.0, abs=0.5)
+    assert spur_bin == (26 if first > second else 39)
+
+
+def test_quantiser_leaves_no_error_spur():
+    codes = quantised_sine()
+    assert measure.sfdr_dbc(codes, 13) == pytest.approx(72.65, abs=0.01)
+    assert measure.error_spur(codes, 2.0 * codes - 1024.0, 13)[0] < -200
+
+
+def test_record_figures_read_the_boundary_sample_with_its_sign():
+    codes = quantised_sine()
+    for step in (0.2, -0.2):
+        samples = distorted(codes, [])
+        samples[238] += -2.4e-3 * step
+        figures = measure.record_figures(codes, samples, 13, 238)
+        assert figures["boundary_error_lsb"] == pytest.approx(step * (1 - 3 / 256), abs=0.01)
+        assert abs(figures["error_h2_re_lsb"]) < 0.01
+    assert set(figures) == {"error_spur_dbc", "error_spur_bin", "error_h2_re_lsb", "error_h2_im_lsb",
+                            "error_h3_re_lsb", "error_h3_im_lsb", "boundary_error_lsb"}
+
+
+@pytest.mark.parametrize("call", [
+    lambda codes: measure.record_error(codes[:-1], distorted(codes, [])),
+    lambda codes: measure.record_error(np.full(256, 5.0), distorted(codes, [])),
+    lambda codes: measure.record_error(codes, np.full(256, 0.3)),
+    lambda codes: measure.record_error(codes, np.where(np.arange(256) == 70, np.nan, distorted(codes, []))),
+    lambda codes: measure.record_error(np.where(np.arange(256) % 2 == 0, 0.0, 1.0), distorted(codes, [])),
+    lambda codes: measure.record_error(None, distorted(codes, [])),
+    lambda codes: measure.record_error(codes, "samples"),
+    lambda codes: measure.harmonic(codes, distorted(codes, []), 13, 1),
+    lambda codes: measure.harmonic(codes, distorted(codes, []), 13, 2.5),
+    lambda codes: measure.harmonic(codes, distorted(codes, []), 128, 2),
+    lambda codes: measure.harmonic(quantised_sine(256, 64), distorted(quantised_sine(256, 64), [], cycles=64), 64, 2),
+    lambda codes: measure.error_spur(codes, distorted(codes, []), 0),
+    lambda codes: measure.error_spur(codes, distorted(codes, []), None),
+    lambda codes: measure.record_figures(codes, distorted(codes, []), 13, 256),
+    lambda codes: measure.record_figures(codes, distorted(codes, []), 13, -1),
+    lambda codes: measure.record_figures(codes, distorted(codes, []), 13, 2.5),
+])
+def test_bad_record_raises(call):
+    with pytest.raises(ValueError):
+        call(quantised_sine())
+
+
 # settling
 
 def test_known_first_order_settling():

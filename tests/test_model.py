@@ -1,15 +1,14 @@
-import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from benches import model
+from benches import dynamic, model
 from csdac import spice
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 
 LATENCY = 2
 BOUNDARY = 256
+VOLT_PER_LSB = 50 * 250e-6 / 64
 
 
 @pytest.fixture(scope="module")
@@ -27,74 +26,168 @@ def ideal(codes):
     return 2.0 * np.asarray(codes) - 1024.0
 
 
+def error(folder, codes, parameters):
+    return run(folder, codes, parameters)[LATENCY:LATENCY + len(codes)] - ideal(codes)
+
+
+def held_error(folder, code, clocks, parameters):
+    """Error of every output sample of a held code, indexed by the clock edge that made it."""
+    codes = [code] * clocks
+    return run(folder, codes, parameters)[:clocks] - ideal(codes)
+
+
+def loaded(current, weighted):
+    return current / (1 + VOLT_PER_LSB * weighted)
+
+
+# ideal model
+
 def test_ideal_parameters_give_every_code_after_two_clocks(folder):
     codes = list(range(1024))
     output = run(folder, codes)
     assert np.array_equal(output[LATENCY:LATENCY + 1024], ideal(codes))
 
 
-def test_thermometer_switching_charge_counts_each_element_once_with_its_sign(folder):
+# switching charge
+
+def test_thermometer_switching_charge_on_both_taps_and_both_edges(folder):
     codes = [0] * 8 + [3 * 64] * 8 + [0] * 8
-    parameters = {("toggle_up", 0, 0): 0.5, ("toggle_down", 0, 0): -0.2, ("toggle_up", 0, 1): 0.1}
-    error = run(folder, codes, parameters)[LATENCY:LATENCY + 24] - ideal(codes)
-    assert error[8] == pytest.approx(1.5)
-    assert error[9] == pytest.approx(0.3)
-    assert error[16] == pytest.approx(-0.6)
-    assert np.abs(np.delete(error, [8, 9, 16])).max() < 1e-9
+    parameters = {("toggle_up", 0, 0): 0.5, ("toggle_up", 0, 1): 0.1,
+                  ("toggle_down", 0, 0): -0.2, ("toggle_down", 0, 1): 0.07}
+    found = error(folder, codes, parameters)
+    assert found[8] == pytest.approx(1.5)
+    assert found[9] == pytest.approx(0.3)
+    assert found[16] == pytest.approx(-0.6)
+    assert found[17] == pytest.approx(0.21)
+    assert np.abs(np.delete(found, [8, 9, 16, 17])).max() < 1e-9
 
 
-def test_binary_switching_charge_belongs_to_its_own_bit(folder):
-    codes = [0] * 4 + [32] * 4
-    error = run(folder, codes, {("toggle_up", 6, 0): 0.25, ("toggle_up", 1, 0): 9.0})[LATENCY:LATENCY + 8] - ideal(codes)
-    assert error[4] == pytest.approx(0.25)
+BINARY_CHARGES = {bit: {"up": (0.11 * (bit + 1), 0.013 * (bit + 1)), "down": (-0.07 * (bit + 1), -0.029 * (bit + 1))}
+                  for bit in range(6)}
 
 
-def test_handover_lands_on_the_side_of_each_moved_position(folder):
-    clocks = BOUNDARY + 8
-    parameters = {("handover", 0, 0): 0.25, ("handover", 0, 1): 0.05}
-    for code, sign in ((1023, 1.0), (64 * 2 + 5, 1.0), (5, -1.0)):
-        codes = [code] * clocks
-        error = run(folder, codes, parameters)[:clocks] - ideal(codes)
-        assert error[BOUNDARY] == pytest.approx(2 * 0.25 * sign)
-        assert error[BOUNDARY + 1] == pytest.approx(2 * 0.05 * sign)
-        assert np.abs(error[LATENCY:BOUNDARY]).max() < 1e-9
+@pytest.mark.parametrize("bit", range(6))
+def test_binary_switching_charge_on_both_taps_and_both_edges_of_its_own_bit(folder, bit):
+    parameters = {}
+    for other, charges in BINARY_CHARGES.items():
+        for direction, taps in charges.items():
+            for tap, value in enumerate(taps):
+                parameters[(f"toggle_{direction}", other + 1, tap)] = value
+    codes = [0] * 4 + [1 << bit] * 4 + [0] * 4
+    found = error(folder, codes, parameters)
+    up, down = BINARY_CHARGES[bit]["up"], BINARY_CHARGES[bit]["down"]
+    assert found[4] == pytest.approx(up[0])
+    assert found[5] == pytest.approx(up[1])
+    assert found[8] == pytest.approx(down[0])
+    assert found[9] == pytest.approx(down[1])
+    assert np.abs(np.delete(found, [4, 5, 8, 9])).max() < 1e-9
+
+
+# slot boundaries
+
+@pytest.mark.parametrize("code, sign", [(1023, 1.0), (64 * 2 + 5, 1.0), (5, -1.0)])
+def test_position_handover_lands_on_the_side_of_each_moved_position(folder, code, sign):
+    # slot 0 to 1 moves positions 0 and 1
+    found = held_error(folder, code, BOUNDARY + 8, {("handover", 0, 0): 0.25, ("handover", 0, 1): 0.05})
+    assert found[BOUNDARY] == pytest.approx(2 * 0.25 * sign)
+    assert found[BOUNDARY + 1] == pytest.approx(2 * 0.05 * sign)
+    assert np.abs(np.delete(found[LATENCY:], [BOUNDARY - LATENCY, BOUNDARY + 1 - LATENCY])).max() < 1e-9
+
+
+@pytest.mark.parametrize("code, share", [(3 * 64 + 0b101101, (45 - 18 - 1) / 64), (0, -1.0), (63, 62 / 64)])
+def test_splitter_handover_follows_the_binary_code(folder, code, share):
+    # slot 14 to 15 and slot 15 to 16 each move position 15, the splitter's input
+    parameters = {("handover_splitter", 0, 0): 0.3, ("handover_splitter", 0, 1): -0.1}
+    found = held_error(folder, code, 16 * BOUNDARY + 4, parameters)
+    for boundary in (15 * BOUNDARY, 16 * BOUNDARY):
+        assert found[boundary] == pytest.approx(0.3 * share)
+        assert found[boundary + 1] == pytest.approx(-0.1 * share)
+    assert np.abs(found[LATENCY:15 * BOUNDARY]).max() < 1e-9
 
 
 def test_kick_is_a_gain_step_after_the_boundary(folder):
-    clocks = BOUNDARY + 4
-    codes = [1023] * clocks
-    output = run(folder, codes, {("kick", 0, 0): -1e-3})
-    assert output[BOUNDARY] == pytest.approx(1022 * (1 - 1e-3))
-    assert output[BOUNDARY + 1] == pytest.approx(1022)
+    found = held_error(folder, 1023, BOUNDARY + 4, {("kick", 0, 0): -1e-3, ("kick", 0, 1): 4e-4})
+    assert found[BOUNDARY] == pytest.approx(-1022 * 1e-3)
+    assert found[BOUNDARY + 1] == pytest.approx(1022 * 4e-4)
+    assert found[BOUNDARY + 2] == 0.0
+    assert held_error(folder, 0, BOUNDARY + 4, {("kick", 0, 0): -1e-3})[BOUNDARY] == pytest.approx(1024 * 1e-3)
 
 
-def test_droop_grows_with_age_and_a_refresh_clears_it(folder):
-    # cell 0 is refreshed in slot 0 (its hold switch opens at clock 240), and serves position 0 from slot 1
+# static terms
+
+def test_thermometer_output_conductance_lowers_each_loaded_side(folder):
+    conductance = {("thermo_conductance", k, 0): 0.1 + 0.01 * k for k in range(15)}
+    top = run(folder, [1023] * 4, conductance)[LATENCY]
+    weighted = sum(64 * (0.1 + 0.01 * k) for k in range(15))
+    assert top == pytest.approx(loaded(1023, weighted) - 1)
+    bottom = run(folder, [0] * 4, conductance)[LATENCY]
+    assert bottom == pytest.approx(-loaded(1024, weighted))
+    middle = run(folder, [5 * 64] * 4, conductance)[LATENCY]
+    low = sum(64 * (0.1 + 0.01 * k) for k in range(5))
+    assert middle == pytest.approx(loaded(320, low) - loaded(704, weighted - low))
+
+
+def test_binary_output_conductance_lowers_each_loaded_side(folder):
+    conductance = {("binary_conductance", b, 0): 0.5 * (b + 1) for b in range(6)}
+    on = run(folder, [0b110001] * 4, conductance)[LATENCY]
+    weighted_on = 1 * 0.5 + 16 * 2.5 + 32 * 3.0
+    weighted_off = 2 * 1.0 + 4 * 1.5 + 8 * 2.0
+    assert on == pytest.approx(loaded(49, weighted_on) - loaded(960 + 14 + 1, weighted_off))
+    top = run(folder, [63] * 4, conductance)[LATENCY]
+    assert top == pytest.approx(loaded(63, sum((1 << b) * 0.5 * (b + 1) for b in range(6))) - 961)
+
+
+def test_dump_share_goes_to_outn(folder):
+    parameters = {("dump_share", 0, 0): 2 / 64}
+    assert run(folder, [1023] * 4, parameters)[LATENCY] == pytest.approx(1021)
+    assert run(folder, [0] * 4, parameters)[LATENCY] == pytest.approx(-1025)
+
+
+def test_shares_scale_their_elements(folder):
+    parameters = {("thermo_share", 2, 0): 0.9, ("binary_share", 5, 0): 0.55}
+    assert run(folder, [3 * 64 + 32] * 4, parameters)[LATENCY] == pytest.approx(
+        (64 * 2 + 64 * 0.9 + 64 * 0.55) - (64 * 12 + 31 + 1))
+
+
+@pytest.mark.parametrize("rate", [0.1, -0.04])
+def test_droop_grows_with_age_and_a_refresh_clears_it(folder, rate):
+    # cell 0 is refreshed in slot 0, where its hold switch opens at count 240, and serves position 0 from slot 1
     clocks = 2 * BOUNDARY + 8
-    codes = [64] * clocks
-    parameters = {("droop_per_us", 0, 0): 0.1, ("calibrated_start", 0, 0): 1.0}
-    error = run(folder, codes, parameters)[:clocks] - ideal(codes)
-    late = error[2 * BOUNDARY]
-    assert late == pytest.approx(0.1 * (2 * BOUNDARY - 240) * 5e-3, rel=0.02)
-    assert error[BOUNDARY - 1] == 0.0
+    parameters = {("droop_per_us", 0, 0): rate, ("calibrated_start", 0, 0): 1.0}
+    found = held_error(folder, 64, clocks, parameters)
+    for edge in (BOUNDARY, 2 * BOUNDARY):
+        assert found[edge] == pytest.approx(rate * (edge - 240) * 5e-3)
+    assert np.abs(found[LATENCY:BOUNDARY]).max() == 0.0
 
 
 def test_spare_shift_applies_only_while_the_spare_serves(folder):
-    clocks = BOUNDARY + 8
-    codes = [1023] * clocks
-    error = run(folder, codes, {("spare_shift", 0, 0): 0.5, ("spare_shift", 1, 0): -0.25})[:clocks] - ideal(codes)
-    assert error[BOUNDARY - 2] == pytest.approx(0.5)
-    assert error[BOUNDARY + 2] == pytest.approx(-0.25)
+    found = held_error(folder, 1023, BOUNDARY + 8, {("spare_shift", 0, 0): 0.5, ("spare_shift", 1, 0): -0.25})
+    assert found[BOUNDARY - 2] == pytest.approx(0.5)
+    assert found[BOUNDARY + 2] == pytest.approx(-0.25)
 
 
-def test_output_conductance_lowers_the_loaded_side(folder):
-    codes = [1023] * 4
-    output = run(folder, codes, {("thermo_conductance", k, 0): 0.1 for k in range(15)})
-    volt_per_lsb = 50 * 250e-6 / 64
-    thermo = 960.0
-    expected = (thermo + 63) / (1 + volt_per_lsb * thermo * 0.1) - 1
-    assert output[LATENCY] == pytest.approx(expected)
+def test_cells_start_from_their_own_currents(folder):
+    before = run(folder, [64] * 4, {("cell_before", 1, 0): 63.0, ("cell_after", 1, 0): 64.5})
+    after = run(folder, [64] * 4, {("cell_before", 1, 0): 63.0, ("cell_after", 1, 0): 64.5,
+                                   ("calibrated_start", 0, 0): 1.0})
+    assert before[LATENCY] == pytest.approx(ideal(64) + 1.0)
+    assert after[LATENCY] == pytest.approx(ideal(64) - 0.5)
 
+
+def test_refresh_noise_is_drawn_from_the_fixed_seed(folder):
+    clocks = 2 * BOUNDARY + 8
+    noisy = {("refresh_noise", 0, 0): 0.5, ("calibrated_start", 0, 0): 1.0}
+    first = held_error(folder, 1023, clocks, noisy)
+    again = held_error(folder, 1023, clocks, noisy)
+    other = held_error(folder, 1023, clocks, {**noisy, ("seed", 0, 0): 7.0})
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+    # cell 0 is trimmed at clock 240 and serves again from clock 256
+    assert np.abs(first[LATENCY:BOUNDARY]).max() == 0.0
+    assert 0.0 < abs(first[BOUNDARY + 1]) < 2.5
+
+
+# bad parameter files
 
 def test_an_unknown_parameter_fails(folder):
     with pytest.raises(spice.SimulationError):
@@ -106,11 +199,165 @@ def test_a_garbled_parameter_file_fails(folder, tmp_path):
     codes.write_text("2\n0\n1\n")
     params = tmp_path / "params.txt"
     params.write_text("cell_after zero 0 64\n")
-    import subprocess
     result = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+codes={codes}",
                              f"+out={tmp_path / 'out.txt'}", f"+model_params={params}"],
                             capture_output=True, text=True)
     assert result.returncode != 0 or "unreadable" in result.stdout
+
+
+# extraction from block runs
+
+def wrdata(path, time, *columns):
+    path.write_text("".join(" ".join(f"{value:.12e}" for column in columns for value in (t, column[i])) + "\n"
+                            for i, t in enumerate(time)))
+
+
+def bump(start, area):
+    """Vertices of a triangle of the given area (volt seconds) inside the sample window from start."""
+    return [start + 0.1 * model.PERIOD, start + 0.5 * model.PERIOD, start + 0.9 * model.PERIOD], \
+        [0.0, area / (0.4 * model.PERIOD), 0.0]
+
+
+def piecewise(stop, pieces):
+    """Sum of piecewise-linear pieces, sampled every 10 ps and at each of their vertices."""
+    time = np.union1d(np.arange(0.0, stop, 10e-12), np.concatenate([np.asarray(x) for x, _ in pieces]))
+    return time, sum(np.interp(time, x, y) for x, y in pieces)
+
+
+ELEMENT_LEVELS = {"t0": 64.0, "b0": 1.0, "b1": 2.0, "b2": 4.0, "b3": 8.0, "b4": 16.0, "b5": 32.0}
+
+# each event's output moves from 1.0 to 1.2 ns into its first sample, which costs that sample 0.22 of the step
+RISE = 0.22
+
+
+def element_record(tmp_path, extras, unsettled=None):
+    """An elements.txt whose events leave known extra output, in LSB periods, on their first two samples."""
+    lsb_volt = 0.2e-3
+    events = model.element_events()
+    pieces = [([0.0], [-1024.0])]
+    for kind, level, m in events:
+        start = model.rising(m) + model.OFFSET
+        step = 2 * ELEMENT_LEVELS[kind] * (1 if level else -1)
+        pieces.append(([start + 1e-9, start + 1.2e-9], [0.0, step]))
+        for tap, charge in enumerate(extras[(kind, level)]):
+            pieces.append(bump(start + tap * model.PERIOD, charge * model.PERIOD))
+        if (kind, level) == unsettled:
+            pieces.append(bump(start + 2 * model.PERIOD, 0.05 * model.PERIOD))
+    time, output = piecewise(model.rising(events[-1][2] + model.EVENT_SPACING) + 1e-9, pieces)
+    (tmp_path / "elements").mkdir()
+    wrdata(tmp_path / "elements" / "elements.txt", time, output * lsb_volt)
+    return tmp_path / "elements", lsb_volt
+
+
+def test_toggle_charges_come_back_with_their_signs(tmp_path):
+    extras = {(kind, level): ((0.3 + 0.1 * i) * (1 if level else -1), 0.02 * (i + 1) * (-1 if level else 1))
+              for i, kind in enumerate(model.ELEMENT_KINDS) for level in (1, 0)}
+    up, down = model.toggle_charges(*element_record(tmp_path, extras))
+    for i, kind in enumerate(model.ELEMENT_KINDS):
+        rise = 2 * RISE * ELEMENT_LEVELS[kind]
+        np.testing.assert_allclose(up[i], np.add(extras[(kind, 1)], (-rise, 0.0)), atol=1e-6)
+        np.testing.assert_allclose(down[i], np.add(extras[(kind, 0)], (rise, 0.0)), atol=1e-6)
+
+
+def test_an_unsettled_element_fails(tmp_path):
+    extras = {(kind, level): (0.0, 0.0) for kind in model.ELEMENT_KINDS for level in (1, 0)}
+    with pytest.raises(spice.SimulationError):
+        model.toggle_charges(*element_record(tmp_path, extras, unsettled=("b3", 0)))
+
+
+def test_a_missing_element_record_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        model.toggle_charges(tmp_path, 0.2e-3)
+
+
+def boundary_record(tmp_path, errors, drift=0.0, level=100.0):
+    lsb_volt = 0.2e-3
+    first = model.PRE_ROLL + 21e-9
+    stop = model.rising(model.TAPS + 2, first)
+    pieces = [([0.0, stop], [level - drift * first / model.PERIOD, level + drift * (stop - first) / model.PERIOD])]
+    for tap, value in enumerate(errors):
+        pieces.append(bump(model.rising(tap, first) + model.OFFSET, value * model.PERIOD))
+    time, output = piecewise(stop, pieces)
+    (tmp_path / "boundary").mkdir()
+    wrdata(tmp_path / "boundary" / "boundary.txt", time, output * lsb_volt)
+    return tmp_path / "boundary", lsb_volt
+
+
+def test_boundary_error_reads_each_tap_with_its_sign(tmp_path):
+    errors = np.linspace(0.6, -0.3, model.TAPS)
+    found, level = model.boundary_error(*boundary_record(tmp_path, errors))
+    np.testing.assert_allclose(found, errors, atol=1e-6)
+    assert level == pytest.approx(100.0)
+
+
+def test_a_drifting_boundary_run_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        model.boundary_error(*boundary_record(tmp_path, np.zeros(model.TAPS), drift=0.01))
+
+
+def test_boundary_parameters_split_handover_and_kick():
+    taps = np.arange(model.TAPS)
+    handover = 0.4 * 0.5 ** taps
+    kick = -1e-4 * 0.7 ** taps
+    splitter = 0.3 * (-0.5) ** taps
+    errors = {"thermometer": (2 * handover + kick * 0.5, 0.5),
+              "thermometer_full": (2 * handover + kick * 1022.0, 1022.0),
+              "splitter": (splitter, 0.5)}
+    parameters = model.boundary_parameters(errors)
+    for tap in taps:
+        assert parameters[("handover", 0, tap)] == pytest.approx(handover[tap], abs=1e-9)
+        assert parameters[("kick", 0, tap)] == pytest.approx(kick[tap], rel=1e-9)
+        assert parameters[("handover_splitter", 0, tap)] == pytest.approx(-splitter[tap])
+
+
+def test_boundary_parameters_need_two_levels():
+    errors = {name: (np.zeros(model.TAPS), 0.5) for name in ("thermometer", "thermometer_full", "splitter")}
+    with pytest.raises(ValueError):
+        model.boundary_parameters(errors)
+
+
+def test_binary_parameters_give_shares_conductances_and_dump():
+    feed = 250e-6
+    weights = np.array([1, 2, 4, 8, 16, 32]) * feed / 64 * np.array([1.01, 0.99, 1.0, 1.002, 0.998, 0.999])
+    conductance = np.array([1e-3, 2e-3, 3e-3, -1e-3, 5e-4, 4e-3])
+    outp = [0.01, 0.1, 0.19]
+    codes = np.arange(64)
+    bits = np.column_stack([(codes >> b) & 1 for b in range(6)])
+    table = [bits @ (weights * (1 - conductance * v)) + 1e-9 for v in outp]
+    parameters = model.binary_parameters(table, outp, feed)
+    middle = weights * (1 - conductance * outp[1])
+    for b in range(6):
+        assert parameters[("binary_share", b, 0)] == pytest.approx(middle[b] / feed, rel=1e-9)
+        assert parameters[("binary_conductance", b, 0)] == pytest.approx(
+            conductance[b] / (1 - conductance[b] * outp[1]), rel=1e-6)
+    assert parameters[("dump_share", 0, 0)] == pytest.approx(1 - middle.sum() / feed, rel=1e-9)
+
+
+@pytest.mark.parametrize("table, outp", [(np.ones((3, 63)), [0.0, 0.1, 0.2]), (np.ones((3, 64)), [0.1, 0.1, 0.1]),
+                                         (np.full((3, 64), np.nan), [0.0, 0.1, 0.2])])
+def test_binary_parameters_refuse_a_bad_table(table, outp):
+    with pytest.raises(ValueError):
+        model.binary_parameters(table, outp, 250e-6)
+
+
+def test_droop_parameters_per_cell():
+    unit = 250e-6 / 64
+    first = np.full(21, 1e-4)
+    second = first.copy()
+    second[3] += 2 * unit * 1e-3
+    second[15:] -= np.array([1, 2, 4, 8, 16, 32]) / 63 * unit * 1e-3
+    parameters = model.droop_parameters(first, second, 1e-6, unit)
+    assert parameters[("droop_per_us", 3, 0)] == pytest.approx(2e-3)
+    assert parameters[("droop_per_us", 15, 0)] == pytest.approx(-1e-3 * 64 / 63)
+    assert parameters[("droop_per_us", 0, 0)] == 0.0
+    assert parameters[("droop_per_us", 16, 0)] == pytest.approx((2e-3 - 1e-3 * 64 / 63) / 16)
+    with pytest.raises(ValueError):
+        model.droop_parameters(first[:20], second[:20], 1e-6, unit)
+
+
+def test_record_boundary_sample_is_the_dynamic_bench_s():
+    # the dynamic bench averages code clock c from rising edge c + LATENCY, and SEL moves on edge BOUNDARY
+    assert model.BOUNDARY_SAMPLE + dynamic.LEAD_IN + dynamic.LATENCY == dynamic.BOUNDARY
 
 
 def test_refresh_spur_reads_an_injected_sideband():
@@ -130,15 +377,95 @@ def test_element_events_alternate_up_and_down_for_every_kind():
     assert np.all(np.diff([m for _, _, m in events]) == model.EVENT_SPACING)
 
 
-def test_refresh_noise_is_drawn_from_the_fixed_seed(folder):
-    clocks = 2 * BOUNDARY + 8
-    codes = [1023] * clocks
-    noisy = {("refresh_noise", 0, 0): 0.5, ("calibrated_start", 0, 0): 1.0}
-    first = run(folder, codes, noisy)[:clocks] - ideal(codes)
-    again = run(folder, codes, noisy)[:clocks] - ideal(codes)
-    other = run(folder, codes, {**noisy, ("seed", 0, 0): 7.0})[:clocks] - ideal(codes)
-    assert np.array_equal(first, again)
-    assert not np.array_equal(first, other)
-    # cell 0 is trimmed at clock 240 and serves again from clock 256
-    assert np.abs(first[LATENCY:BOUNDARY]).max() == 0.0
-    assert 0.0 < abs(first[BOUNDARY + 1]) < 2.5
+# record figures and goals
+
+def dynamic_record(folder, boundary_error=0.0, volt_per_lsb=-2e-4):
+    """Eight segments of a record that follows the codes, with an error on the first sample after the boundary."""
+    for segment in dynamic.SEGMENTS["tt"]:
+        first = dynamic.first_clock(segment)
+        clocks = dynamic.LEAD + dynamic.SEGMENT + dynamic.LATENCY + 2
+        stop = dynamic.rising(clocks + 1)
+        x, y, level = [0.0], [volt_per_lsb * (2 * dynamic.code_at(first) - 1023)], None
+        for n in range(clocks):
+            # each code reaches the output 0.1 ns into its own sample, a delay that the fit's tap takes up
+            level = volt_per_lsb * (2 * dynamic.code_at(first + n) - 1023)
+            edge = dynamic.rising(n + dynamic.LATENCY) + dynamic.OFFSET + 0.1e-9
+            x += [edge, edge + 1e-12]
+            y += [y[-1], level]
+        pieces = [(x + [stop], y + [level])]
+        if first <= dynamic.BOUNDARY - dynamic.LATENCY < first + clocks:
+            start = dynamic.rising(dynamic.BOUNDARY - first) + dynamic.OFFSET
+            pieces.append(bump(start, 2 * volt_per_lsb * boundary_error * dynamic.PERIOD))
+        time, output = piecewise(stop, pieces)
+        path = folder / f"segment{segment}"
+        path.mkdir(parents=True)
+        flat = np.zeros(time.size)
+        wrdata(path / "record.txt", time, output, flat, flat, flat)
+    return folder
+
+
+@pytest.mark.parametrize("boundary", [0.3, -0.2])
+def test_transistor_figures_find_the_boundary_sample(tmp_path, boundary):
+    figures = model.transistor_figures(dynamic_record(tmp_path, boundary))
+    assert figures["boundary_error_lsb"] == pytest.approx(boundary, abs=0.01)
+    assert figures["sfdr_dbc"] == pytest.approx(72.65, abs=0.5)
+    assert abs(figures["error_h2_re_lsb"]) < 0.01
+
+
+def test_a_missing_segment_fails(tmp_path):
+    dynamic_record(tmp_path)
+    (tmp_path / "segment5" / "record.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        model.transistor_figures(tmp_path)
+
+
+def test_formula_of_figures():
+    values = {"spec.a": 3.0, "spec.b": -4.0}
+    assert model.formula_value("(spec.a**2 + spec.b**2)**0.5 / 2", values) == pytest.approx(2.5)
+    assert model.formula_value("max(abs(spec.b), 1) - -spec.a", values) == pytest.approx(7.0)
+    for formula in ("spec.c + 1", "open('x')", "spec.a if spec.b else 1", "a.b"):
+        with pytest.raises(ValueError):
+            model.formula_value(formula, values)
+
+
+def test_logged_figures_read_and_refuse(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("record_sfdr_dbc = 72.81\nparameters from block runs:\n  cell_after: x\nsfdr_dbc = 80.1\n")
+    assert model.logged_figures(log) == {"record_sfdr_dbc": 72.81, "sfdr_dbc": 80.1}
+    log.write_text("record_sfdr_dbc = seventy\n")
+    with pytest.raises(ValueError):
+        model.logged_figures(log)
+    log.write_text("no figures here\n")
+    with pytest.raises(ValueError):
+        model.logged_figures(log)
+
+
+def test_agreement_judges_each_model_run_by_every_goal(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "sfdr"\nfigure = "dynamic.sfdr_dbc"\n'
+                                          '[[goal]]\nfigure = "locked_db"\nvalue = "abs(spec.sfdr - spec.m_sfdr)"\nmax = 3\n')
+    (tmp_path / "config.toml").write_text(
+        f'include = "{tmp_path / "limits.toml"}"\n'
+        '[[spec]]\nname = "m_sfdr"\nfigure = "model.record_sfdr_dbc"\n'
+        '[[spec]]\nname = "h2"\nfigure = "dynamic.error_h2_re_lsb"\n'
+        '[[spec]]\nname = "m_h2"\nfigure = "model.record_error_h2_re_lsb"\n'
+        '[[goal]]\nfigure = "own_pct"\nvalue = "100 * abs(spec.m_h2 - spec.h2) / abs(spec.h2)"\nmax = 50\n'
+        '[[spec]]\nname = "power"\nfigure = "dynamic.power_mw"\n'
+        '[[goal]]\nfigure = "not_the_model_mw"\nvalue = "spec.power + spec.logic"\nmax = 40\n')
+    report = tmp_path / "report.json"
+    report.write_text('{"figures": {"spec.sfdr": 72.4, "spec.m_sfdr": 72.8, "spec.h2": -0.04, "spec.m_h2": -0.03, "other": 1}}')
+    (tmp_path / "ideal.log").write_text("record_sfdr_dbc = 72.65\nrecord_error_h2_re_lsb = 0.0\n")
+    (tmp_path / "flipped.log").write_text("record_sfdr_dbc = 80.0\nrecord_error_h2_re_lsb = 0.03\n")
+    lines = model.agreement(tmp_path / "config.toml", report,
+                            {"ideal": tmp_path / "ideal.log", "flipped": tmp_path / "flipped.log"})
+    assert lines == ["model of that run",
+                     "  locked_db = 0.4000 (at most 3): met",
+                     "  own_pct = 25.0000 (at most 50): met",
+                     "ideal",
+                     "  locked_db = 0.2500 (at most 3): met",
+                     "  own_pct = 100.0000 (at most 50): missed",
+                     "flipped",
+                     "  locked_db = 7.6000 (at most 3): missed",
+                     "  own_pct = 175.0000 (at most 50): missed"]
+    (tmp_path / "short.log").write_text("record_sfdr_dbc = 72.65\n")
+    with pytest.raises(ValueError):
+        model.agreement(tmp_path / "config.toml", report, {"short": tmp_path / "short.log"})
