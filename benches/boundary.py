@@ -25,7 +25,8 @@ def main():
             for slot in SLOTS]
     spice.run_parallel(jobs)
 
-    boundary_sample = dynamic.BOUNDARY - dynamic.first_clock(SEGMENT) - dynamic.LEAD
+    # the select moves on the boundary clock edge, which starts the output period of code clock BOUNDARY - LATENCY
+    boundary_sample = dynamic.BOUNDARY - dynamic.LATENCY - dynamic.first_clock(SEGMENT) - dynamic.LEAD
     for slot, (folder, _, _) in zip(SLOTS, jobs):
         expected, _, settled, _, _ = dynamic.read_segment(folder, SEGMENT)
         expected, settled = np.array(expected), np.array(settled)
@@ -33,6 +34,7 @@ def main():
         near = errors[max(boundary_sample - NEAR, 0):boundary_sample + NEAR + 1]
         print(f"slot{slot}_code_error_lsb = {np.abs(errors).max():.4f}")
         print(f"slot{slot}_boundary_error_lsb = {np.abs(near).max():.4f}")
+        print(f"slot{slot}_boundary_sample_lsb = {errors[boundary_sample]:+.4f}")
 
 
 if __name__ == "__main__":

@@ -53,14 +53,142 @@ xctl11 VDDA VDDD VSS VBC SEL11 HOLD11 CGO11 CGC11 CGS11 HSW11 HSWB11 cell_contro
 xctl12 VDDA VDDD VSS VBC SEL12 HOLD12 CGO12 CGC12 CGS12 HSW12 HSWB12 cell_control
 xctl13 VDDA VDDD VSS VBC SEL13 HOLD13 CGO13 CGC13 CGS13 HSW13 HSWB13 cell_control
 xctl14 VDDA VDDD VSS VBC SEL14 HOLD14 CGO14 CGC14 CGS14 HSW14 HSWB14 cell_control
-xctl15 VDDA VDDD VSS VBC SEL15 HOLD15 CGO15_DRIVE CGC15_DRIVE CGS15 HSW15 HSWB15 cell_control
+xctl15 VDDA VDDD VSS VBC SEL15 HOLD15 CGO15 CGC15 CGS15 HSW15 HSWB15 cell_control
 xctl16 VDDA VDDD VSS VBC SEL16 HOLD16 NCGO16 CGC16 NCGS16 HSW16 HSWB16 cell_control ; the spare has no own position
 
-* handover timing at position 15
-* charge that a handover leaves on POS15 settles through the splitter for several ns, into the next read,
-* so cell 15's cascode gates are delayed until the net charge at both of its boundaries is near zero
-xdelay15o CGO15_DRIVE CGO15 VSS rppd w=1u l=15u ; about 4 kohm, the output cascode otherwise turns on 0.2 ns before the spare's calibration cascode
-xdelay15c CGC15_DRIVE CGC15 VSS rppd w=1u l=5.5u ; about 1.5 kohm, cell 15 keeps all of POS15 until the spare's cascode there is on
+* estimated wire load of the control lines
+* a control sits under its own column at the array's edge that carries CGO, CGC and CGS, about
+* 20 um of metal2 to each pin (3 fF); the spare's cascode to position k is drawn in column k, so
+* CGS is as short as CGO; HSW and HSWB go up the column to the opposite edge, about 110 um (12 fF);
+* SEL and HOLD run in one bus along the 17 controls from the logic at the column-0 end, 50 um to
+* the first control and 26.5 um a column after it, at 0.15 fF/um between neighbours
+xwcgo0 CGO0 VSS cparasitic c=3f
+xwcgc0 CGC0 VSS cparasitic c=3f
+xwcgs0 CGS0 VSS cparasitic c=3f
+xwhsw0 HSW0 VSS cparasitic c=12f
+xwhswb0 HSWB0 VSS cparasitic c=12f
+xwsel0 SEL0 VSS cparasitic c=9f
+xwhold0 HOLD0 VSS cparasitic c=9f
+xwcgo1 CGO1 VSS cparasitic c=3f
+xwcgc1 CGC1 VSS cparasitic c=3f
+xwcgs1 CGS1 VSS cparasitic c=3f
+xwhsw1 HSW1 VSS cparasitic c=12f
+xwhswb1 HSWB1 VSS cparasitic c=12f
+xwsel1 SEL1 VSS cparasitic c=13f
+xwhold1 HOLD1 VSS cparasitic c=13f
+xwcgo2 CGO2 VSS cparasitic c=3f
+xwcgc2 CGC2 VSS cparasitic c=3f
+xwcgs2 CGS2 VSS cparasitic c=3f
+xwhsw2 HSW2 VSS cparasitic c=12f
+xwhswb2 HSWB2 VSS cparasitic c=12f
+xwsel2 SEL2 VSS cparasitic c=17f
+xwhold2 HOLD2 VSS cparasitic c=17f
+xwcgo3 CGO3 VSS cparasitic c=3f
+xwcgc3 CGC3 VSS cparasitic c=3f
+xwcgs3 CGS3 VSS cparasitic c=3f
+xwhsw3 HSW3 VSS cparasitic c=12f
+xwhswb3 HSWB3 VSS cparasitic c=12f
+xwsel3 SEL3 VSS cparasitic c=21f
+xwhold3 HOLD3 VSS cparasitic c=21f
+xwcgo4 CGO4 VSS cparasitic c=3f
+xwcgc4 CGC4 VSS cparasitic c=3f
+xwcgs4 CGS4 VSS cparasitic c=3f
+xwhsw4 HSW4 VSS cparasitic c=12f
+xwhswb4 HSWB4 VSS cparasitic c=12f
+xwsel4 SEL4 VSS cparasitic c=25f
+xwhold4 HOLD4 VSS cparasitic c=25f
+xwcgo5 CGO5 VSS cparasitic c=3f
+xwcgc5 CGC5 VSS cparasitic c=3f
+xwcgs5 CGS5 VSS cparasitic c=3f
+xwhsw5 HSW5 VSS cparasitic c=12f
+xwhswb5 HSWB5 VSS cparasitic c=12f
+xwsel5 SEL5 VSS cparasitic c=29f
+xwhold5 HOLD5 VSS cparasitic c=29f
+xwcgo6 CGO6 VSS cparasitic c=3f
+xwcgc6 CGC6 VSS cparasitic c=3f
+xwcgs6 CGS6 VSS cparasitic c=3f
+xwhsw6 HSW6 VSS cparasitic c=12f
+xwhswb6 HSWB6 VSS cparasitic c=12f
+xwsel6 SEL6 VSS cparasitic c=33f
+xwhold6 HOLD6 VSS cparasitic c=33f
+xwcgo7 CGO7 VSS cparasitic c=3f
+xwcgc7 CGC7 VSS cparasitic c=3f
+xwcgs7 CGS7 VSS cparasitic c=3f
+xwhsw7 HSW7 VSS cparasitic c=12f
+xwhswb7 HSWB7 VSS cparasitic c=12f
+xwsel7 SEL7 VSS cparasitic c=37f
+xwhold7 HOLD7 VSS cparasitic c=37f
+xwcgo8 CGO8 VSS cparasitic c=3f
+xwcgc8 CGC8 VSS cparasitic c=3f
+xwcgs8 CGS8 VSS cparasitic c=3f
+xwhsw8 HSW8 VSS cparasitic c=12f
+xwhswb8 HSWB8 VSS cparasitic c=12f
+xwsel8 SEL8 VSS cparasitic c=41f
+xwhold8 HOLD8 VSS cparasitic c=41f
+xwcgo9 CGO9 VSS cparasitic c=3f
+xwcgc9 CGC9 VSS cparasitic c=3f
+xwcgs9 CGS9 VSS cparasitic c=3f
+xwhsw9 HSW9 VSS cparasitic c=12f
+xwhswb9 HSWB9 VSS cparasitic c=12f
+xwsel9 SEL9 VSS cparasitic c=45f
+xwhold9 HOLD9 VSS cparasitic c=45f
+xwcgo10 CGO10 VSS cparasitic c=3f
+xwcgc10 CGC10 VSS cparasitic c=3f
+xwcgs10 CGS10 VSS cparasitic c=3f
+xwhsw10 HSW10 VSS cparasitic c=12f
+xwhswb10 HSWB10 VSS cparasitic c=12f
+xwsel10 SEL10 VSS cparasitic c=49f
+xwhold10 HOLD10 VSS cparasitic c=49f
+xwcgo11 CGO11 VSS cparasitic c=3f
+xwcgc11 CGC11 VSS cparasitic c=3f
+xwcgs11 CGS11 VSS cparasitic c=3f
+xwhsw11 HSW11 VSS cparasitic c=12f
+xwhswb11 HSWB11 VSS cparasitic c=12f
+xwsel11 SEL11 VSS cparasitic c=53f
+xwhold11 HOLD11 VSS cparasitic c=53f
+xwcgo12 CGO12 VSS cparasitic c=3f
+xwcgc12 CGC12 VSS cparasitic c=3f
+xwcgs12 CGS12 VSS cparasitic c=3f
+xwhsw12 HSW12 VSS cparasitic c=12f
+xwhswb12 HSWB12 VSS cparasitic c=12f
+xwsel12 SEL12 VSS cparasitic c=57f
+xwhold12 HOLD12 VSS cparasitic c=57f
+xwcgo13 CGO13 VSS cparasitic c=3f
+xwcgc13 CGC13 VSS cparasitic c=3f
+xwcgs13 CGS13 VSS cparasitic c=3f
+xwhsw13 HSW13 VSS cparasitic c=12f
+xwhswb13 HSWB13 VSS cparasitic c=12f
+xwsel13 SEL13 VSS cparasitic c=61f
+xwhold13 HOLD13 VSS cparasitic c=61f
+xwcgo14 CGO14 VSS cparasitic c=3f
+xwcgc14 CGC14 VSS cparasitic c=3f
+xwcgs14 CGS14 VSS cparasitic c=3f
+xwhsw14 HSW14 VSS cparasitic c=12f
+xwhswb14 HSWB14 VSS cparasitic c=12f
+xwsel14 SEL14 VSS cparasitic c=65f
+xwhold14 HOLD14 VSS cparasitic c=65f
+xwcgo15 CGO15 VSS cparasitic c=3f
+xwcgc15 CGC15 VSS cparasitic c=3f
+xwcgs15 CGS15 VSS cparasitic c=3f
+xwhsw15 HSW15 VSS cparasitic c=12f
+xwhswb15 HSWB15 VSS cparasitic c=12f
+xwsel15 SEL15 VSS cparasitic c=69f
+xwhold15 HOLD15 VSS cparasitic c=69f
+xwcgc16 CGC16 VSS cparasitic c=3f
+xwhsw16 HSW16 VSS cparasitic c=12f
+xwhswb16 HSWB16 VSS cparasitic c=12f
+xwsel16 SEL16 VSS cparasitic c=73f
+xwhold16 HOLD16 VSS cparasitic c=73f
+
+* handover charge at position 15
+* the spare's S node runs across the array, with 227 fF of wiring and 79 device terminals against
+* 94 fF and 19 on cell 15's, so each handover of POS15 leaves the difference of the two S-node steps
+* (both cascodes on, then one) on it, of opposite sign at the two boundaries, and the splitter passes
+* a charge on POS15 to the outputs over several ns; kit capacitors from gate lines that move at the
+* same instants put an equal charge back
+xbalance15 CGO15 POS15 cap_cmim w=1.63u l=1.63u ; about 4.2 fF, rises as cell 15 leaves POS15 and falls as it returns
+xbalance14 CGO14 POS15 cap_cmim w=1.41u l=1.41u ; about 3.2 fF, falls as cell 14 returns at the 14-to-15 boundary
+xbalance16 CGC16 POS15 cap_cmim w=1.53u l=1.53u ; about 3.8 fF, falls as the spare turns to CALB at the 15-to-16 boundary
 
 * binary segment
 xsplit VDDD POS15 VBS COMB5 COMB4 COMB3 COMB2 COMB1 COMB0 COMDUMP lsb_splitter
