@@ -12,7 +12,7 @@ import numpy as np
 from benches import dynamic
 from csdac import measure, spice, static
 
-SLOTS = (14, 15)
+SLOTS = (13, 14, 15, 16)
 SEGMENT = 7
 NEAR = 2
 

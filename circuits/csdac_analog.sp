@@ -53,7 +53,7 @@ xctl11 VDDA VDDD VSS VBC SEL11 HOLD11 CGO11 CGC11 CGS11 HSW11 HSWB11 cell_contro
 xctl12 VDDA VDDD VSS VBC SEL12 HOLD12 CGO12 CGC12 CGS12 HSW12 HSWB12 cell_control
 xctl13 VDDA VDDD VSS VBC SEL13 HOLD13 CGO13 CGC13 CGS13 HSW13 HSWB13 cell_control
 xctl14 VDDA VDDD VSS VBC SEL14 HOLD14 CGO14 CGC14 CGS14 HSW14 HSWB14 cell_control
-xctl15 VDDA VDDD VSS VBC SEL15 HOLD15 CGO15 CGC15 CGS15 HSW15 HSWB15 cell_control
+xctl15 VDDA VDDD VSS VBC SEL15 HOLD15 CGO15_DRIVE CGC15_DRIVE CGS15 HSW15 HSWB15 cell_control
 xctl16 VDDA VDDD VSS VBC SEL16 HOLD16 NCGO16 CGC16 NCGS16 HSW16 HSWB16 cell_control ; the spare has no own position
 
 * estimated wire load of the control lines
@@ -180,15 +180,12 @@ xwhswb16 HSWB16 VSS cparasitic c=12f
 xwsel16 SEL16 VSS cparasitic c=73f
 xwhold16 HOLD16 VSS cparasitic c=73f
 
-* handover charge at position 15
-* the spare's S node runs across the array, with 227 fF of wiring and 79 device terminals against
-* 94 fF and 19 on cell 15's, so each handover of POS15 leaves the difference of the two S-node steps
-* (both cascodes on, then one) on it, of opposite sign at the two boundaries, and the splitter passes
-* a charge on POS15 to the outputs over several ns; kit capacitors from gate lines that move at the
-* same instants put an equal charge back
-xbalance15 CGO15 POS15 cap_cmim w=1.63u l=1.63u ; about 4.2 fF, rises as cell 15 leaves POS15 and falls as it returns
-xbalance14 CGO14 POS15 cap_cmim w=1.41u l=1.41u ; about 3.2 fF, falls as cell 14 returns at the 14-to-15 boundary
-xbalance16 CGC16 POS15 cap_cmim w=1.53u l=1.53u ; about 3.8 fF, falls as the spare turns to CALB at the 15-to-16 boundary
+
+* handover timing at position 15
+* charge that a handover leaves on POS15 settles through the splitter for several ns, into the next read,
+* so cell 15's cascode gates are delayed until the net charge at both of its boundaries is near zero
+xdelay15o CGO15_DRIVE CGO15 VSS rppd w=1u l=15u ; about 4 kohm, the output cascode otherwise turns on 0.2 ns before the spare's calibration cascode
+xdelay15c CGC15_DRIVE CGC15 VSS rppd w=1u l=5.5u ; about 1.5 kohm, cell 15 keeps all of POS15 until the spare's cascode there is on
 
 * binary segment
 xsplit VDDD POS15 VBS COMB5 COMB4 COMB3 COMB2 COMB1 COMB0 COMDUMP lsb_splitter

@@ -107,3 +107,18 @@ A balance capacitor onto POS15 from a node that falls at the 15-to-16 boundary a
 Load capacitors on the gate lines of cell 15 (60 fF on CGO15 and 15 fF on CGC15, to VDDA) delay its edges and gave 0.06 and 0.02 LSB at tt, 0.09 and 0.24 LSB at ss_cold and 0.08 and 0.17 LSB at ff_hot (reduced deck). Their charge is pulled down into VBC, though, and raised its rise at the end of the first sample after the 15-to-16 boundary from 1.8 to 3.1 mV, over the 3 mV aim. They were not kept.
 
 The same delay now comes from ``rppd`` resistors in series with the two gate lines of position 15 in ``csdac_analog``, about 4 kohm in CGO15 and 1.5 kohm in CGC15, which add no charge to VBC. They slow the last part of each gate swing, where the cascode actually turns on or off, so they move cell 15's current more than its mid-swing crossing (50 ps on CGO15). Their values were chosen so that the skew that remains takes up the S-node charge at both boundaries. The net charge into POS15 is -5 fC and +6 fC, and the reduced deck reads 0.02 and 0.02 LSB at tt, 0.16 and 0.17 LSB at ss_cold and 0.22 and 0.09 LSB at ff_hot. Every handover stays make-before-break: the two paths of cell 15 and of the spare overlap by at least 0.81 ns at every corner. The largest rise of cell 15's S node at a boundary grows from 33 to 51 mV over the three corners. ``make boundary`` now gives slot14_boundary_error_lsb = 0.0154 and slot15_boundary_error_lsb = 0.0175 (tt, extracted array, outside CI), every sample of both runs is within 0.018 LSB, and the VBC kick at the two boundaries is 2.81 and 2.13 mV as before. Run at the other corners through ``signoff sim``, the same bench gives 0.188 (slot 14) and 0.185 LSB (slot 15) at ss_cold and 0.072 and 0.220 LSB at ff_hot, each in the boundary sample alone. The settling bench gives 2.69 and 2.70 ns at tt and 2.80 ns at ss_cold, as in CI.
+
+Position-15 handover at the slow and fast corners
+-------------------------------------------------
+
+The resistors in cell 15's gate lines balanced the handover charge at tt only: ``make boundary`` on the reduced array netlist with the record's lead of two codes gave 0.016 and 0.015 LSB at tt, but 0.183 and 0.188 LSB at ss_cold and 0.081 and 0.201 LSB at ff_hot (14-to-15 and 15-to-16 boundaries, boundary sample, ``signoff sim``, outside CI). An RC delay follows the resistor corner, not the gate delays of ``cell_control``, and the gate lines carried no wire load. The resistors were removed, and ``cell_control`` was rebuilt around one level shifter that does the make-before-break by itself: the side that falls turns its path on at once, and the other side rises later through its weak load. The attempts on the way, each read 4.5 ns after the select edge in a deck of the whole analog DAC with the clock held at code 511 (extracted array, outside CI, not kept), were these.
+
+- A minimum select inverter (1u/0.5u) ahead of the shifter, with no balance, gave -0.42 and +0.29 LSB at ss_cold, with make skews of -41 to -76 ps and break skews of +20 to +50 ps between neighbouring controls. The inverted select edge was slow, and the spare's S node (227 fF of wiring and 79 device terminals against 94 fF and 19 on cell 15's) left -16.9 and +8.6 fC on POS15.
+- SEL straight into one side of the shifter and a 4u/2u inverter into the other left a break skew of -32 to -58 ps, which moved 26 ps over the corners, and +0.136 LSB into slot 15 at ss_cold even with balance capacitors. Both sides are now driven by equal local inverters.
+- A transmission gate to match the inverter's delay gave make skews of -4 to +24 ps and break skews of -26 to -66 ps, no better.
+- Weaker shifter loads (l = 1.4 um), for an overlap of 0.93 to 1.11 ns, gave -0.22 and +0.52 LSB at tt without balance, and the balance capacitor on CGO15 that the corners needed ranged from 3.5 to 7.3 fF, so the best single value left 0.19 LSB at the worst corner. A later break puts the S-node charge nearer the read, so the loads stay at l = 1 um and the overlap at 0.61 to 0.80 ns.
+- Balance from CGS14 and from the spare control's unused output needed a negative capacitance (-2.2 to -3.3 fF in a linear fit).
+- An 8u/4u second inverter aligned every skew within 13 ps, but the refitted capacitors predicted 0.046 LSB at the worst corner, no better than the design kept.
+- The first set of balance capacitors, with 3.2 fF on CGC16, gave 0.033 LSB at tt and 0.044 LSB at ss_cold into slot 15 (``make boundary``). CGC16's capacitor is now 3.8 fF.
+
+Three kit MIM capacitors from gate lines to POS15 now return the S-node charge: about 4.2 fF from CGO15, 3.2 fF from CGO14 and 3.8 fF from CGC16. ``make boundary`` gives 0.041 and 0.018 LSB at tt, 0.037 and 0.022 LSB at ss_cold and 0.021 and 0.011 LSB at ff_hot. The aim of 0.02 LSB is met at ff_hot and at the 15-to-16 boundary of tt, and missed by up to 0.02 LSB elsewhere: the capacitors' charge follows the gate swing, while the S-node charge follows the cascode's voltage step, whose share changes with the corner. A firmer VBS would not help, since a two-node model of POS15 and VBS passes 0.018 to 0.022 LSB per fC to the read 4.5 ns later for any replica impedance from 4 kohm down to 100 ohm.
