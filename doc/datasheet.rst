@@ -83,7 +83,7 @@ Inside the IP, ``clock_buffer`` makes CLKL for ``csdac_logic`` and CLKI for the 
 Characteristics
 ---------------
 
-Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on commit 78a64d6 (``signoff run signoff/csdac.toml``; later commits change only documents and plots). Every bench simulates the extracted layout of ``cell_array`` (C only), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
+Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on commit 1358329 (``signoff run signoff/csdac.toml``; later commits change only documents and plots). Every bench simulates the extracted layout of ``cell_array`` (C only, reduced as described under Layout), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
 
 .. list-table::
    :header-rows: 1
@@ -104,45 +104,61 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 50 ohm per side
      - 4 mA (LSB 3.906 uA)
      -
+   * - Output compliance
+     - OUTP and OUTN
+     - 0 to 0.25 V
+     -
    * - DNL after calibration
-     - ss_cold, sample 5
-     - 0.078 LSB (0.11 to 0.27 LSB before, over all runs)
+     - ss_cold, sample 8
+     - 0.059 LSB (0.15 to 0.25 LSB before, over all runs)
      - 0.5 LSB
    * - INL after calibration
-     - ss_cold, sample 5
-     - 0.069 LSB (0.10 to 0.21 LSB before, over all runs)
+     - ss_cold, sample 8
+     - 0.068 LSB (0.13 to 0.48 LSB before, over all runs)
      - 1 LSB
    * - Residual cell error after one refresh period
      - 105 C, one-slot transient and hold-node leakage
-     - 0.0020 LSB
+     - 0.0023 LSB
      - 0.25 LSB
    * - Cell error after its first slot
      - hold node from 0 V or VDDA, nominal trim and both trim ends
-     - 0.0077 LSB
+     - 0.0078 LSB
      - 0.25 LSB
    * - Calibration noise on a cell
      - estimate from ``.noise`` of the closed loop, flicker included
      - 0.0091 LSB rms
      -
    * - Full-scale settling to 0.5 LSB
-     - ss_cold at -40 C and 105 C, 50 ohm and 2 pF per side
-     - 2.80 ns
+     - ss_cold at -40 C and 105 C, 50 ohm and 2 pF per side, code held for nine periods
+     - 2.80 ns (0.027 LSB left one period after the step)
      - 4 ns
    * - SFDR, 10.16 MHz
      - tt, 256 samples with a slot boundary at clock 256
      - 72.4 dBc
      - 60 dBc
-   * - Code error of every settled sample
-     - tt, 256 samples / ss_cold and ff_hot, 32 samples across the boundary
-     - 0.019 LSB / 0.027 LSB
-     - 0.5 / 1 LSB
-   * - Code error at the slot 14-to-15 and 15-to-16 boundaries
-     - tt / worst of ss_cold and ff_hot, outside CI (``make boundary``)
-     - 0.018 LSB / 0.22 LSB
+   * - Largest bin of the record's error against the tone
+     - tt, error after a fit of gain, offset and one delay tap
+     - -79.2 dBc (bin 99)
      -
-   * - Power
-     - tt (ss_cold, ff_hot), during the record
+   * - Code error of every settled sample
+     - tt, 256 samples across the 0-to-1 boundary / ss_cold and ff_hot, 32 samples across the 15-to-16 boundary
+     - 0.019 LSB / 0.177 and 0.197 LSB
+     - 0.5 / 1 LSB
+   * - Code error at the boundaries from slot 13 to slot 0
+     - tt / ss_cold / ff_hot, outside CI (``make boundary``)
+     - 0.103 / 0.177 / 0.197 LSB
+     -
+   * - Power of the analog DAC
+     - tt (ss_cold, ff_hot), during the record, clock buffer included
      - 17.5 mW (15.9, 19.1)
+     - 40 mW
+   * - Power of the logic
+     - 200 MHz, larger of the flow's slow and fast corners
+     - 1.5 mW
+     -
+   * - Total power
+     - tt
+     - 19.0 mW
      - 40 mW
    * - Phase margin, clamp loop
      - every corner
@@ -154,15 +170,23 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 60 deg
    * - Model SFDR on the record of the sfdr row
      - tt, model with parameters from block runs
-     - 72.8 dBc (0.4 dB from the transistors)
+     - 72.8 dBc (0.41 dB from the transistors)
      - within 3 dB
+   * - Model error harmonics against the transistors'
+     - tt, vector difference of the second and third harmonics over the transistors' magnitudes
+     - 49.8%
+     - 70% (own goal)
+   * - Model boundary sample against the transistors'
+     - tt, first sample after the boundary, 0.664 against 0.552 LSB
+     - 20.3%
+     - 40% (own goal)
    * - Model SFDR with calibration running
      - tt, 16 refresh periods, 10.16 MHz
      - 80.1 dBc (refresh spur -84.0 dBc)
      - 66 dBc (stretch)
    * - Model INL and DNL
      - tt, slow ramp with calibration running
-     - 0.037 and 0.024 LSB
+     - 0.037 and 0.025 LSB
      -
    * - Refresh period
      - 17 slots of 256 clocks
@@ -187,7 +211,9 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
 
 SFDR, code error and power come from the dynamic bench's record of the whole DAC with the sequencer running, run as segments side by side (see the README). ngspice's devices are silent in transient, so the calibration noise is an estimate from ``.noise``: the closed refresh loop's hold-node noise is integrated from 1 kHz to 1 GHz, which the opening hold switch freezes on the hold capacitor, and referred to the cell current through the trim source's transconductance. It is 0.0087 LSB rms at tt, 0.0083 at ss_cold and 0.0091 at ff_hot, each the worst of nominal trim and both trim ends, against 0.02 LSB in the residual budget.
 
-At the slot-15 boundaries the spare takes over or gives back POS15, the splitter's input, whose handover charge settles through the splitter over several ns rather than through the 50 ohm load. Cell 15's cascode gate lines therefore have kit resistors in series (about 4 kohm and 1.5 kohm), which delay its edges until the net charge left on POS15 is near zero at both boundaries. The record's last segment run in slots 14 and 15 (``make boundary``, outside CI) reads every sample within 0.018 LSB at tt, and the boundary sample within 0.19 LSB at ss_cold and 0.22 LSB at ff_hot. The thermometer positions settle within the sample (the record crosses the 0-to-1 boundary).
+At the slot-15 boundaries the spare takes over or gives back POS15, the splitter's input, whose handover charge settles through the splitter over several ns rather than through the 50 ohm load. Cell 15's cascode gate lines have kit resistors in series (about 4 kohm and 1.5 kohm), which delay its edges so that the net charge left on POS15 is near zero at both boundaries at tt. The delay follows the resistor corner and not the gate delays, so the balance does not hold at the other corners. The record's last segment run in slots 13 to 16 (``make boundary``, outside CI) reads the boundary sample 0.077, 0.103, 0.021 and 0.011 LSB off at tt, 0.076, 0.033, 0.177 and 0.032 LSB at ss_cold, and 0.071, 0.131, 0.197 and 0.015 LSB at ff_hot, at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries. These are within the function rows, and above the 0.02 LSB that the design aims at. Every handover is make-before-break: the ``handover`` deck, one ``cell_control`` with 130 fF on each gate line and 70 fF on SEL and HOLD, gives an overlap of the two paths of 0.82 to 1.48 ns over tt, ss_cold and ff_hot, and HSWB follows HSW by about 0.6 ns (``signoff sim``, schematic).
+
+The splitter's units keep their saturation margin at the output compliance, because each switch pair runs in saturation with its gate at 0 V, so its COM node sits one switch Vsg above ground and does not follow the output. With 62.5 ohm per side (0.2496 V at full scale) the linearity bench at ss_cold with nominal devices gives DNL 0.0028 LSB, INL 0.0265 LSB and a splitter margin of 0.0948 V, against 0.0972 V with 50 ohm (``make compliance``, outside CI). Over CI's mismatch samples the least margin at 50 ohm is 0.067 V (ss_cold).
 
 Mismatch sweep
 --------------
@@ -221,7 +247,7 @@ The linearity bench was run with 30 samples at each corner on seed 5, which CI d
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once outside CI at the crossings that the supply and temperature ranges allow, with nominal devices (``signoff sim``): slow process, cold, VDDA 3.6 V and VDDD 1.08 V; fast process, hot, VDDA 3.0 V and VDDD 1.08 V; and typical transistors with the kit's resistors and capacitors at wcs and at bcs (``benches/crossings.toml``).
+Each block's shortest bench was run once outside CI, on an earlier commit, at the crossings that the supply and temperature ranges allow, with nominal devices (``signoff sim``): slow process, cold, VDDA 3.6 V and VDDD 1.08 V; fast process, hot, VDDA 3.0 V and VDDD 1.08 V; and typical transistors with the kit's resistors and capacitors at wcs and at bcs (``benches/crossings.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +309,8 @@ The model bench (``benches/model.py``) makes its block runs at its own corner th
      - ``.noise`` of the closed refresh loop at nominal trim (the stability deck)
      - 0.0072 LSB rms, drawn afresh at each refresh from a fixed seed
    * - ``droop_per_us``
-     - every element into forced outputs with the hold nodes floating, two windows of 1 us
-     - below the printed resolution at 27 C
+     - every element into forced outputs with the hold nodes floating, two windows of 1 us, the change printed from the deck to ten digits
+     - 0 at 27 C, where the hold nodes do not move within the simulator's tolerance
    * - ``cell_after``
      - the loaded slot 16 currents plus the error that the ``refresh`` deck's one-slot transient leaves on cell 4
      - 64.001 LSB
@@ -293,10 +319,10 @@ The model bench (``benches/model.py``) makes its block runs at its own corner th
      - thermometer -4.818 / +4.959 LSB, bit 0 -0.081 / +0.084 LSB
    * - ``handover``, ``kick``
      - the whole analog DAC with the extracted array and the clock held high, across the slot 0-to-1 boundary at codes 512 and 1023
-     - +0.46 LSB a position in the first period, kick -136 ppm
+     - +0.50 LSB a position in the first period, kick -148 ppm
    * - ``handover_splitter``
      - the same, across the 15-to-16 boundary at code 512
-     - -0.20, -0.02 and -0.005 LSB in the first three periods
+     - -0.19 LSB in the first period
 
 Most of each toggle charge is the part of the step that falls after the start of the averaging window, which is linear in the code and makes no harmonic. The difference between up and down, 0.14 LSB for a thermometer element, is what the model adds as distortion. The model runs in Icarus on three records:
 
@@ -304,7 +330,34 @@ Most of each toggle charge is the part of the step that falls after the start of
 - 16 refresh periods (69,632 samples, 3537 cycles, near 10.16 MHz) after two periods in which the cells start untrimmed, with calibration running, giving ``model.sfdr_dbc`` and the refresh spur, the largest bin at a multiple of the refresh rate or beside the tone at one;
 - a slow ramp through every code, 8 clocks a code after one refresh period, whose last sample of each code gives the model's INL and DNL.
 
-The 10-bit quantisation of the 256-sample sine alone limits its SFDR to 72.7 dBc, and the transistor record's largest spurs lie in the same bins (77 and 79), so the record compares the two at the quantisation floor. Sample by sample, after a three-tap linear fit that takes up the averaging window's delay, the model's record and the transistors' (both from the CI run) differ by 0.10 LSB rms (0.25 LSB at most).
+The 10-bit quantisation of the 256-sample sine alone limits its SFDR to 72.7 dBc, and the transistor record's largest spurs lie in the same bins (77 and 79), so the record's SFDR compares the two at the quantisation floor, and an ideal model agrees with the transistors as well as the real one. Both benches therefore print the same figures of the record's error, the period-averaged output less a least-squares fit of gain, offset and one delay tap on the ideal codes (``csdac/measure.py``): its largest bin against the tone, its second and third harmonics as complex numbers referred to the tone's phase, and the signed error of the first sample after the slot boundary. The model is judged on the signed figures by two goals of the project's own, each a share of the transistors' own figure, so that an ideal model is 100% off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, CI)
+     - Transistors
+     - Model
+   * - Largest bin of the error
+     - -79.2 dBc, bin 99
+     - -78.6 dBc, bin 99
+   * - Second harmonic
+     - -0.0387 + 0.0152j LSB
+     - -0.0439 + 0.0128j LSB
+   * - Third harmonic
+     - 0.0175 - 0.0475j LSB
+     - -0.0125 - 0.0209j LSB
+   * - First sample after the boundary
+     - 0.552 LSB
+     - 0.664 LSB
+   * - Goal ``model_harmonic_error_pct`` (at most 70%)
+     -
+     - 49.8%
+   * - Goal ``model_boundary_error_pct`` (at most 40%)
+     -
+     - 20.3%
+
+The second harmonics differ by 0.006 LSB. The third harmonics differ by 0.040 LSB against the transistors' 0.051 LSB, so the distortion that the model does not carry is mostly odd. Against the same record (``make wrong-models``, outside CI), a model with every parameter ideal scores 100% on both goals and one with its toggle charges sign-flipped 162.4% and 52.5%, so both miss them, while their SFDR agreement, 0.24 and 0.29 dB, meets the locked 3 dB.
 
 Logic
 -----
@@ -317,6 +370,8 @@ Layout
 ------
 
 ``cell_array`` is drawn by one Magic Tcl script (``layout/cell_array.tcl``) from the kit's device generators and built into ``build/layout`` by ``make``. The main sources are two rows of 17 halves of five 10 um by 4 um units: half A of cell k sits in the lower row at column k and half B in the upper row at column 16 - k, so every cell's centroid lies at the array's centre, with dummy units at both ends of each row and a row of dummies above and below. Each hold capacitor sits beside its own cell's trim source. The hold-switch gates leave upwards and the hold node is reached from below, so no fast line runs beside a hold node (0.16 fF from HSW and 0.21 fF from HSWB to a hold node, against about 2 pF). HB runs along the top and CALB along the bottom, and every cell reaches each through the same stub. The spare's output cascode for position k sits in column k beside cell k's own. The hold, S and trim nodes of every cell are labelled in the top cell, so the benches probe them on the extracted netlist. ``signoff/cell_array.toml`` gives zero DRC errors in the kit's KLayout deck and an LVS match.
+
+Magic's netlist of the array holds 637 devices: 186 dummies with one net on all four terminals and 434 fingers of the 134 MOS devices of the schematic, beside its 17 resistors. ``make build`` reduces it (``layout/reduce_extraction.py``) to the 151 devices of the schematic: the dummies are dropped, the fingers of each drawn device become one device with m and the schematic's name, and all 1,092 capacitors (3,528.6 fF) are kept. Instances that the schematic keeps apart are never merged. Each merged device carries the drawn p+ of its source and drain, read from the GDS and divided by m, because the kit's MOS subcircuits multiply the junction areas by m. A hold node's junctions then sum to the drawn 4.08 um2 and 26.0 um, where Magic gives its whole metal area, 12.7 um2 and 88.9 um, to one junction. Both configurations simulate this netlist through the cell's ``extracted`` key. Its node capacitance equals Magic's at S, POS and CALB and is 0.36% lower at a hold node (``tests/test_extraction.py``, one ``.ac`` run of each netlist at tt), and the linearity bench at ss_cold with nominal devices gives the same figures on both in 62 s of CPU instead of 169 s.
 
 .. image:: cell_array_layout.png
 
@@ -334,7 +389,7 @@ The design follows the calibrated 14-bit 100 MS/s DAC described in "A current-st
 Plots
 -----
 
-The plots come from the CI sign-off run with the extracted array: the spectrum of the ``dynamic`` record at tt, the ``model`` bench's two records at tt beside it, the loaded ``linearity`` at tt for mismatch sample 1 in slot 16, and ``settling`` at ss_cold and 105 C.
+The plots come from the CI sign-off run on commit b7ee3b7, whose circuits and benches are those of the figures above, with the extracted array: the spectrum of the ``dynamic`` record at tt, the ``model`` bench's two records at tt beside it, the loaded ``linearity`` at tt for mismatch sample 1 in slot 16, and ``settling`` at ss_cold and 105 C.
 
 .. image:: spectrum_tt.png
 

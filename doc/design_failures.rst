@@ -111,14 +111,24 @@ The same delay now comes from ``rppd`` resistors in series with the two gate lin
 Position-15 handover at the slow and fast corners
 -------------------------------------------------
 
-The resistors in cell 15's gate lines balanced the handover charge at tt only: ``make boundary`` on the reduced array netlist with the record's lead of two codes gave 0.016 and 0.015 LSB at tt, but 0.183 and 0.188 LSB at ss_cold and 0.081 and 0.201 LSB at ff_hot (14-to-15 and 15-to-16 boundaries, boundary sample, ``signoff sim``, outside CI). An RC delay follows the resistor corner, not the gate delays of ``cell_control``, and the gate lines carried no wire load. The resistors were removed, and ``cell_control`` was rebuilt around one level shifter that does the make-before-break by itself: the side that falls turns its path on at once, and the other side rises later through its weak load. The attempts on the way, each read 4.5 ns after the select edge in a deck of the whole analog DAC with the clock held at code 511 (extracted array, outside CI, not kept), were these.
+The resistors in cell 15's gate lines balanced the handover charge at tt only: ``make boundary`` on the reduced array netlist with the record's lead of two codes gave 0.016 and 0.015 LSB at tt, but 0.183 and 0.188 LSB at ss_cold and 0.081 and 0.201 LSB at ff_hot (14-to-15 and 15-to-16 boundaries, boundary sample, ``signoff sim``, outside CI). An RC delay follows the resistor corner, not the gate delays of ``cell_control``, and the gate lines carried no wire load. As a trial the resistors were removed, and ``cell_control`` was rebuilt around one level shifter that does the make-before-break by itself: the side that falls turns its path on at once, and the other side rises later through its weak load. The attempts on the way, each read 4.5 ns after the select edge in a deck of the whole analog DAC with the clock held at code 511 (extracted array, outside CI, not kept), were these.
 
 - A minimum select inverter (1u/0.5u) ahead of the shifter, with no balance, gave -0.42 and +0.29 LSB at ss_cold, with make skews of -41 to -76 ps and break skews of +20 to +50 ps between neighbouring controls. The inverted select edge was slow, and the spare's S node (227 fF of wiring and 79 device terminals against 94 fF and 19 on cell 15's) left -16.9 and +8.6 fC on POS15.
 - SEL straight into one side of the shifter and a 4u/2u inverter into the other left a break skew of -32 to -58 ps, which moved 26 ps over the corners, and +0.136 LSB into slot 15 at ss_cold even with balance capacitors. Both sides are now driven by equal local inverters.
 - A transmission gate to match the inverter's delay gave make skews of -4 to +24 ps and break skews of -26 to -66 ps, no better.
 - Weaker shifter loads (l = 1.4 um), for an overlap of 0.93 to 1.11 ns, gave -0.22 and +0.52 LSB at tt without balance, and the balance capacitor on CGO15 that the corners needed ranged from 3.5 to 7.3 fF, so the best single value left 0.19 LSB at the worst corner. A later break puts the S-node charge nearer the read, so the loads stay at l = 1 um and the overlap at 0.61 to 0.80 ns.
 - Balance from CGS14 and from the spare control's unused output needed a negative capacitance (-2.2 to -3.3 fF in a linear fit).
-- An 8u/4u second inverter aligned every skew within 13 ps, but the refitted capacitors predicted 0.046 LSB at the worst corner, no better than the design kept.
-- The first set of balance capacitors, with 3.2 fF on CGC16, gave 0.033 LSB at tt and 0.044 LSB at ss_cold into slot 15 (``make boundary``). CGC16's capacitor is now 3.8 fF.
+- An 8u/4u second inverter aligned every skew within 13 ps, but the refitted capacitors predicted 0.046 LSB at the worst corner, no better than with the 4u/2u inverter.
+- The first set of balance capacitors, with 3.2 fF on CGC16, gave 0.033 LSB at tt and 0.044 LSB at ss_cold into slot 15 (``make boundary``), so CGC16's capacitor was raised to 3.8 fF.
 
-Three kit MIM capacitors from gate lines to POS15 now return the S-node charge: about 4.2 fF from CGO15, 3.2 fF from CGO14 and 3.8 fF from CGC16. ``make boundary`` gives 0.041 and 0.018 LSB at tt, 0.037 and 0.022 LSB at ss_cold and 0.021 and 0.011 LSB at ff_hot. The aim of 0.02 LSB is met at ff_hot and at the 15-to-16 boundary of tt, and missed by up to 0.02 LSB elsewhere: the capacitors' charge follows the gate swing, while the S-node charge follows the cascode's voltage step, whose share changes with the corner. A firmer VBS would not help, since a two-node model of POS15 and VBS passes 0.018 to 0.022 LSB per fC to the read 4.5 ns later for any replica impedance from 4 kohm down to 100 ohm.
+Three kit MIM capacitors from gate lines to POS15 then returned the S-node charge: about 4.2 fF from CGO15, 3.2 fF from CGO14 and 3.8 fF from CGC16. ``make boundary`` gave 0.041 and 0.018 LSB at tt, 0.037 and 0.022 LSB at ss_cold and 0.021 and 0.011 LSB at ff_hot at the two POS15 boundaries, with 510 devices in the 17 controls instead of 816. The same bench run in slots 13 and 16, though, read 0.170 and 0.182 LSB at tt and 0.231 and 0.255 LSB at ss_cold at the 13-to-14 and 16-to-0 boundaries, where CGO14 and CGC16 swing back and nothing else moves POS15. A capacitor from a gate line that returns to its level within a refresh period gives back over the period all the charge that it gives, so a correction that is not equal and opposite at the two POS15 boundaries (here about +1 and -8 fF of CGO swing) must land on another boundary. Balance from lines of position 15 alone (CGO15, CGC15, CGS15) is equal and opposite, and would leave about 0.2 LSB at both POS15 boundaries. The trial was not kept: ``cell_control`` and the two resistors are back, with the estimated wire loads of the control lines kept, and the handover at position 15 remains to be made charge-neutral by its timing.
+
+Settling time-out beside the record
+-----------------------------------
+
+With the code held for nine periods, a settling run takes about 5 minutes of CPU. In the first clean-clone CI run of that deck both settling runs at ss_cold ran beside the record's segments and the short records, up to 20 processes on 8 cores, and stopped at the bench's 10-minute limit, which failed the settling row as a run that could not run. The bench now has 45 minutes, enough for a 2-core runner on which it shares the cores with the rest of CI.
+
+Droop below the printed resolution
+----------------------------------
+
+The linearity and model benches take each cell's droop from the change of its current over 1 us with the hold nodes floating. ``meas`` prints seven digits, so a change below 2.5e-11 A (6.4e-6 LSB) of a 250 uA cell read as zero, and the droop term vanished at 27 C and was coarse at 105 C. The deck now prints the difference itself with ten digits. At 27 C it is still exactly zero, because the hold nodes do not move within the simulator's tolerance in 1 us.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and then fixed. A second review of the plan added two cases (S1 and S2). The landed first cut was then reviewed by reading its netlists, benches and results with short runs of its own benches (L1 to L10), and the changed plan once more by reading (A1 to A5). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it. Runs are named by bench and printed figure. Every bench that holds a row runs under ``signoff run`` in CI, and those with none (``handover``, ``margins``, ``boundary``, ``stall``, ``linearity_check``) run outside CI through ``make`` or ``signoff sim``.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and then fixed. A second review of the plan added two cases (S1 and S2). The landed first cut was then reviewed by reading its netlists, benches and results with short runs of its own benches (L1 to L10), and the changed plan once more by reading (A1 to A5). The built specification was reviewed with short runs and held-out records (C1 to C13), and the plan for the drawn calibration core by reading, with two small decks and a study of the error spectrum (D1 to D7). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it. Runs are named by bench and printed figure. Every bench that holds a row runs under ``signoff run`` in CI, and those with none (``handover``, ``margins``, ``boundary``, ``stall``, ``linearity_check``) run outside CI through ``make`` or ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - The model's terms (cell error, droop, swap step) are near 0.01 LSB, so the model's SFDR sits near 90 dBc while the transistor record is set by switching charge, swap charge and the VBC kick. The 3 dB agreement cannot close.
      - serious
      - ``csdac_model`` carries each element kind's signed switching charge up and down (two periods), the handover charge of a thermometer position and of the splitter's input, and the VBC kick as a gain step (16 periods each), all from block runs that the model bench makes at its corner: the element data paths toggled one at a time, and the whole analog DAC with its clock held across the 0-to-1 boundary at codes 512 and 1023 and the 15-to-16 boundary at code 512. The runs showed the case's premise to be partly wrong: a thermometer toggle moves 4.8 to 5.0 LSB periods, most of it the share of the step that falls after the start of the averaging window, which is linear in the code, and only 0.14 LSB differs between up and down. The 256-sample record's largest spurs (bins 77 and 79) are those of the 10-bit quantised sine itself (72.7 dBc), so neither the transistors nor the model sit near 90 dBc.
-     - ``model`` at tt: ``model.record_sfdr_dbc`` 72.81 dBc against the sfdr row's 72.39 dBc (goal model_agreement_db, 0.42 dB), ``model.sfdr_dbc`` 80.1 dBc with the refresh spur at -84.0 dBc. Sample by sample, after a three-tap linear fit, the model's record and the transistors' differ by 0.10 LSB rms. Closed.
+     - ``model`` at tt: ``model.record_sfdr_dbc`` 72.82 dBc against the sfdr row's 72.41 dBc (goal model_agreement_db, 0.41 dB, CI), ``model.sfdr_dbc`` 80.08 dBc with the refresh spur at -84.0 dBc. Sample by sample, after a three-tap linear fit, the model's record and the transistors' differ by 0.10 LSB rms. Reopened by C1 and D2, and closed by their goals, which the real model meets and both wrong models miss.
    * - R4
      - A splitter branch written as one instance with m = n draws its width and length error once, which adds 0.2% a branch and takes DNL at the 31 to 32 step to 0.54 LSB.
      - moderate
@@ -115,8 +115,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
    * - A3
      - A larger splitter unit raises the POS15 to VBS capacitance, so the slot-15 handover, when the spare takes over POS15, could move every binary weight at once.
      - moderate
-     - Units of 43 um2 at W/L 5.9 keep the 31-to-32 sigma within budget (L1). The handover at POS15 first left one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary (tt), because the two cells' cascode edges were skewed and the spare's larger S node gives back more charge, and that net charge on POS15 settles through the splitter in a few ns. Resistors in series with CGO15 and CGC15 (about 4 and 1.5 kohm, in ``csdac_analog``) delay cell 15's cascode edges until the net charge on POS15 is near zero (+6 and -5 fC at the two boundaries) and add no charge to VBC. Closed.
-     - ``make boundary`` (outside CI), which runs the record's last segment with the sequencer in slots 14 and 15: ``slot14_boundary_error_lsb`` 0.0154 and ``slot15_boundary_error_lsb`` 0.0175 at tt, every sample within 0.018 LSB, and at most 0.19 LSB at ss_cold and 0.22 LSB at ff_hot (``signoff sim``). The function rows' record crosses only the 0-to-1 boundary.
+     - Units of 43 um2 at W/L 5.9 keep the 31-to-32 sigma within budget (L1). The handover at POS15 first left one sample 0.34 LSB off at the 14-to-15 boundary and 0.73 LSB off at the 15-to-16 boundary (tt), because the two cells' cascode edges were skewed and the spare's larger S node gives back more charge, and that net charge on POS15 settles through the splitter in a few ns. Resistors in series with CGO15 and CGC15 (about 4 and 1.5 kohm, in ``csdac_analog``) delay cell 15's cascode edges until the net charge on POS15 is near zero (+6 and -5 fC at the two boundaries) and add no charge to VBC. Reopened by C3, which found that the balance holds at tt only.
+     - ``make boundary`` (outside CI), which runs the record's last segment with the sequencer in slots 14 and 15: ``slot14_boundary_error_lsb`` 0.0154 and ``slot15_boundary_error_lsb`` 0.0175 at tt, every sample within 0.018 LSB, and at most 0.19 LSB at ss_cold and 0.22 LSB at ff_hot (``signoff sim``). These figures predate C3 and C4, which give the present ones.
    * - A4
      - A loaded code sweep in all 17 slot states is some 17,000 DC solutions and would time out.
      - serious
@@ -127,3 +127,103 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - serious
      - As L9. Circuit faults are aimed at the stability deck, the layout fault at LVS.
      - The README's table from the final CI run.
+   * - C1
+     - A 10-bit quantised sine of 13 cycles in 256 samples has an SFDR of 72.65 dBc by itself, so the sfdr row and the model's SFDR agreement show the quantiser: an ideal model comes within 0.26 dB of the transistors, closer than the real model.
+     - serious
+     - The ``dynamic`` and ``model`` benches print, from the same record, the error spectrum's largest bin against the tone and its bin, where the error is the period-averaged output less a least-squares fit of gain, offset and one delay tap on the ideal codes (``csdac/measure.py``, with tests of an injected harmonic, its sign, an error-free record and garbled input). Stretch rows carry them into goals (D2).
+     - ``dynamic.error_spur_dbc`` -79.25 dBc at bin 99 and ``model.record_error_spur_dbc`` -78.62 dBc at bin 99 (tt, CI).
+   * - C2
+     - The planted splitter fault aimed at the stretch row model_sfdr, which gates nothing, so no check could catch it, and the 'tool:' row that said so was not true.
+     - serious
+     - The splitter fault and its 'tool:' row are gone. The circuit fault ``circuit_calb_cap`` (the CALB capacitor of ``refresh_loop`` at a tenth of its length) fails refresh_stability in CI, and the model takes its refresh noise, residual and droop from blocks that include ``refresh_loop``.
+     - The faults check of ``signoff/csdac.toml``; ``make fault-model`` (model bench at tt, clean and faulted, outside CI): refresh_pm_deg 71.8 to 36.4 deg, ``model.refresh_noise_lsb`` 0.0072 to 0.0120, ``model.inl_lsb`` 0.037 to 0.057, ``model.dnl_lsb`` 0.024 to 0.038.
+   * - C3
+     - Position 15, the splitter's input, settles over several clock periods, and the two resistors in cell 15's cascode gate lines balanced its handover charge at tt only (0.19 LSB at ss_cold and 0.22 LSB at ff_hot), because an RC delay follows the resistor corner and not the gate delays of ``cell_control``.
+     - serious
+     - Not fixed. A leaner ``cell_control`` (one make-before-break level shifter from equal local inverters, 30 devices) with kit capacitors from CGO15, CGO14 and CGC16 onto POS15 brought the two POS15 boundaries to 0.011 to 0.041 LSB at every corner, but left 0.17 to 0.26 LSB at the 13-to-14 and 16-to-0 boundaries, because a capacitor from a gate line gives back over a refresh period all the charge that it gives (design failures, position-15 handover). It was not kept. The resistors stay and do not track the corners, with the wire loads of C7 added.
+     - ``make boundary`` (outside CI, the record's last segment in slots 13 to 16, boundary sample): 0.077, 0.103, 0.021 and 0.011 LSB at tt, 0.076, 0.033, 0.177 and 0.032 LSB at ss_cold, 0.071, 0.131, 0.197 and 0.015 LSB at ff_hot at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries. The aim of 0.02 LSB is missed. Row function at ss_cold and ff_hot in CI (C4).
+   * - C4
+     - The function row at ss_cold and ff_hot ran the segment across the 0-to-1 boundary, while the worst boundaries were run only outside CI.
+     - moderate
+     - At ss_cold and ff_hot the ``dynamic`` bench runs the record's last segment with the sequencer in slot 15, so its boundary is the 15-to-16 handover of the splitter's input.
+     - Row function: 0.177 LSB at ss_cold and 0.197 LSB at ff_hot (CI).
+   * - C5
+     - The settling deck took its final value 4.9 ns after the edge and stopped 6 ns after it, so a tail longer than one period counted as settled.
+     - moderate
+     - The deck holds code 1023 for nine periods. The final value is read at the end of the ninth, at the same clock phase as the step's own period, and a later period whose read is still outside 0.5 LSB counts against the settling time (``benches/settling_post.py``, with a test of a slow tail).
+     - Row settling: 2.80 ns, ``tail_lsb`` at most 0.027 LSB (ss_cold, CI).
+   * - C6
+     - The power figure left out the clock input buffer and the logic.
+     - moderate
+     - The clock input buffer of the whole-DAC benches draws from VDDD. The flow bench prints the routed logic's power at 200 MHz from OpenROAD's report (``flow.power_mw``, the larger of the slow and fast corners), a stretch row carries it, and the goal ``total_power_mw`` adds it to the power row against 40 mW.
+     - Goal total_power_mw: 18.98 mW (17.48 mW of the DAC and 1.50 mW of the logic, CI).
+   * - C7
+     - The cascode-gate lines, SEL and HOLD carried no wire load, while the position-15 timing depends on them.
+     - moderate
+     - ``csdac_analog.sp`` carries estimated loads from the routing distance on every CGO, CGC and CGS line, on SEL and HOLD, and on HSW and HSWB (3 fF on each gate line for about 20 um to the array's edge, 12 fF on HSW and HSWB for about 110 um up the column, and 9 to 73 fF on SEL and HOLD along the bus of 17 controls).
+     - ``make boundary`` and the ``handover`` deck at three corners (below, C3).
+   * - C8
+     - Magic's netlist of the array held 637 devices against 151 in the schematic, 20% of the whole DAC, and slowed every deck.
+     - serious
+     - ``layout/reduce_extraction.py``, run by ``make build`` after Magic's extraction, drops the 186 devices with one net on all four terminals, merges the 434 fingers into the 134 schematic devices with m, and keeps all 1,092 capacitors (3,528.6 fF). Both configurations name it with the ``extracted`` key, and lvs and pex pass.
+     - ``tests/test_extraction.py``; linearity at ss_cold with nominal devices gave equal figures before and after (DNL 0.0025, INL 0.0208 LSB) in 61.8 s of CPU instead of 168.6 s; refresh at tt 124.5 s instead of 246.8 s, stability 38.9 s instead of 105.5 s (``signoff sim``, outside CI).
+   * - C9
+     - CI used 357 CPU-minutes and would time out on a 2-core runner, and the record at tt alone used 146.
+     - serious
+     - The reduced extraction (C8), two lead codes in place of four before each record segment, the record's rows first in the lock, and ``minutes`` of each bench set for a 2-core runner, where a bench shares the two cores with the rest of CI. A leaner ``cell_control`` was tried with C3 and not kept. .ci/run prints its core count, wall time and CPU-minutes.
+     - .ci/run on commit 1358329: 230 CPU-minutes and 34.5 minutes on 8 cores with another run beside it (195 and 45 on the same tree with more beside it, 154 and 26 with the leaner ``cell_control`` that C3's trial did not keep). The budget is not met yet; the README's table.
+   * - C10
+     - Magic gave each hold node's whole metal area to one junction (12.7 um2 and 88.9 um), three times the drawn p+, so droop was pessimistic.
+     - moderate
+     - The reduction gives each merged device the drawn diffusion of its terminals, read from the GDS and divided by m.
+     - ``tests/test_extraction.py``: every hold node's junctions sum to the drawn 4.08 um2 and 26.04 um; rows residual and startup.
+   * - C11
+     - The splitter units keep 0.070 to 0.075 V of saturation margin at ss_cold with the outputs at 0.2 V, and the review expected it to fall one for one with the output voltage, to about 0.02 V at the 0.25 V compliance.
+     - moderate
+     - No change. The switch pairs run in saturation with their gates at 0 V, so each COM node sits one switch Vsg above ground and not above the output, and the splitter's drains do not follow the output. The compliance of 0 to 0.25 V is the one shown.
+     - ``make compliance``, the linearity bench at ss_cold with nominal devices and 62.5 ohm per side (0.2496 V at full scale): DNL 0.0028 LSB, INL 0.0265 LSB, splitter margin 0.0948 V against 0.0972 V with 50 ohm (outside CI).
+   * - C12
+     - The model's tests passed with the splitter handover doubled and its sign swapped, the binary tap-1 charges swapped and the binary output conductance's sign flipped, and nothing tested the parameter extraction.
+     - moderate
+     - ``tests/test_model.py`` has a test with a known answer in size and sign for every term of the model and tests of ``benches/model.py``'s extraction functions on small written inputs.
+     - ``make test``: each of the three edits, applied alone to a copy, failed it (3, 6 and 1 tests).
+   * - C13
+     - The logic bench's one-server check reads the model's positions from SEL, so it repeats the one-hot check of SEL and cannot see a gap or an overlap at a handover, while the datasheet said it did.
+     - moderate
+     - The datasheet says what the logic bench checks, and that the handover is shown by the function row.
+     - Row function across the 0-to-1 boundary at tt and the 15-to-16 boundary at ss_cold and ff_hot; ``make boundary``.
+   * - D1
+     - The kit's MOS subcircuits multiply as, ad, ps and pd by m, so a merged device with summed areas would put 279 fF on a cell's S node where the fingers give 74.9 fF.
+     - serious
+     - A merged device carries the per-finger area, the drawn diffusion of each terminal divided by m.
+     - ``tests/test_extraction.py``: node capacitance of the reduced and of Magic's netlist in one ``.ac`` run each, at S 184.85 fF for both, POS 33.97 fF for both, hold 2,117.5 against 2,125.1 fF (0.36%) and CALB 306.84 fF for both.
+   * - D2
+     - The error spectrum's largest bin cannot judge the model's switching charge: a charge that scales with the weight is absorbed by the fit's delay tap, a flipped sign leaves every magnitude equal, and one boundary sample is a flat -110 dBc.
+     - serious
+     - Both benches also print the error's second and third harmonics as complex numbers referred to the tone's phase and the signed error of the first sample after the boundary. Two goals of the project's own judge the model: ``model_harmonic_error_pct``, the vector differences of the two harmonics as a share of the transistors' own magnitudes (at most 70%), and ``model_boundary_error_pct``, the boundary samples' difference as a share of the transistors' (at most 40%). An ideal model scores 100% on both by construction.
+     - Goals in CI: 49.8% and 20.3%. ``make wrong-models`` against that record: every parameter ideal 100% and 100%, toggle charges sign-flipped 162.4% and 52.5%, each missing both goals, while their SFDR agreement (0.24 and 0.29 dB) meets the locked 3 dB (outside CI, against the CI run on commit b7ee3b7).
+   * - D3
+     - The refresh loop's blocks nest, so drawing it as listed would hide the children's layout.
+     - moderate
+     - Planned: leaves clamp_ota, sink_core and hold_follower, with reference_sink and refresh_loop as grouping netlists.
+     - The issue that draws the calibration core.
+   * - D4
+     - With a fresh permutation every period a cell can serve 32 slots between refreshes.
+     - moderate
+     - Planned for the randomized mode: the age at 33 slots in residual, droop and the model, the LFSR in the restart state, and a permutation check in the logic bench.
+     - The mode's own rows, when it is built.
+   * - D5
+     - Merging instances that the schematic keeps apart would merge their mismatch draws.
+     - moderate
+     - The reduction merges only the fingers of one drawn device and stops with an error if two schematic instances share their nets.
+     - ``tests/test_extraction.py`` (a written netlist with two such instances is refused); the mismatch sweep on the drawn splitter, when it is drawn.
+   * - D6
+     - Return-to-zero as first written needs a third switch per element, a three-way driver and a zero phase.
+     - moderate
+     - Planned for the return-to-zero mode, with its own review.
+     - The mode's own review.
+   * - D7
+     - The listed cuts did not reach 200 CPU-minutes with what the next steps add, and a bench with eight processes gets little more than 1.8 of 2 cores.
+     - moderate
+     - As C9, with every bench's ``minutes`` at least 0.6 times its CPU-minutes a run.
+     - .ci/run's printed CPU-minutes; the README's table.
