@@ -121,7 +121,7 @@ The resistors in cell 15's gate lines balanced the handover charge at tt only: `
 - An 8u/4u second inverter aligned every skew within 13 ps, but the refitted capacitors predicted 0.046 LSB at the worst corner, no better than with the 4u/2u inverter.
 - The first set of balance capacitors, with 3.2 fF on CGC16, gave 0.033 LSB at tt and 0.044 LSB at ss_cold into slot 15 (``make boundary``), so CGC16's capacitor was raised to 3.8 fF.
 
-Three kit MIM capacitors from gate lines to POS15 then returned the S-node charge: about 4.2 fF from CGO15, 3.2 fF from CGO14 and 3.8 fF from CGC16. ``make boundary`` gave 0.041 and 0.018 LSB at tt, 0.037 and 0.022 LSB at ss_cold and 0.021 and 0.011 LSB at ff_hot at the two POS15 boundaries, with 510 devices in the 17 controls instead of 816. The same bench run in slots 13 and 16, though, read 0.170 and 0.182 LSB at tt and 0.231 and 0.255 LSB at ss_cold at the 13-to-14 and 16-to-0 boundaries, where CGO14 and CGC16 swing back and nothing else moves POS15. A capacitor from a gate line that returns to its level within a refresh period gives back over the period all the charge that it gives, so a correction that is not equal and opposite at the two POS15 boundaries (here about +1 and -8 fF of CGO swing) must land on another boundary. Balance from lines of position 15 alone (CGO15, CGC15, CGS15) is equal and opposite, and would leave about 0.2 LSB at both POS15 boundaries. The trial was not kept: ``cell_control`` and the two resistors are back, with the estimated wire loads of the control lines kept, and the handover at position 15 remains to be made charge-neutral by its timing.
+Three kit MIM capacitors from gate lines to POS15 then returned the S-node charge: about 4.2 fF from CGO15, 3.2 fF from CGO14 and 3.8 fF from CGC16. ``make boundary`` gave 0.041 and 0.018 LSB at tt, 0.037 and 0.022 LSB at ss_cold and 0.021 and 0.011 LSB at ff_hot at the two POS15 boundaries, with 510 devices in the 17 controls instead of 816. The same bench run in slots 13 and 16, though, read 0.170 and 0.182 LSB at tt and 0.231 and 0.255 LSB at ss_cold at the 13-to-14 and 16-to-0 boundaries, where CGO14 and CGC16 swing back and nothing else moves POS15. A capacitor from a gate line that returns to its level within a refresh period gives back over the period all the charge that it gives, so a correction that is not equal and opposite at the two POS15 boundaries (here about +1 and -8 fF of CGO swing) must land on another boundary. Balance from lines of position 15 alone (CGO15, CGC15, CGS15) is equal and opposite, and would leave about 0.2 LSB at both POS15 boundaries. In the clean-clone CI run of the trial (commit 4f86dce) the goal model_boundary_error_pct also read 47.3% against its 40%, because the transistors' first sample after the 0-to-1 boundary fell to 0.264 LSB while the model's stayed about 0.12 LSB above it. The trial was not kept: ``cell_control`` and the two resistors are back, with the estimated wire loads of the control lines kept, and the handover at position 15 remains to be made charge-neutral by its timing.
 
 Settling time-out beside the record
 -----------------------------------
