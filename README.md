@@ -103,7 +103,7 @@ The whole of `.ci/run` used 230 CPU-minutes, the processor time of every process
 | `signoff/cell_array.toml` (DRC, LVS, extraction, refresh at 3 corners at 105 C, layout fault) | 1 | 3.8 to 4.0 (refresh) | about 5 | 10 |
 | `make test` with the build | 1 | 1.4 | 1.5 | |
 
-The record at tt is the longest run, and its rows come first in the locked limits, so the sign-off tool starts it first. On a 2-core runner the same CI would need about 108 to 128 minutes by the two runs' CPU-minutes over 1.8 cores, at or past CI's 120, so this commit does not yet fit a 2-core runner with margin. Each bench's `minutes` is at least its CPU-minutes a run over the share of the two cores that it gets beside the rest of CI.
+A last fresh-clone run on commit fd3fa37 (documents only after 1358329), with nothing else running, passed in 30.3 minutes and used 214 CPU-minutes, still over the budget. The record at tt is the longest run, and its rows come first in the locked limits, so the sign-off tool starts it first. On a 2-core runner the same CI would need about 108 to 128 minutes by the two runs' CPU-minutes over 1.8 cores, at or past CI's 120, so this commit does not yet fit a 2-core runner with margin. Each bench's `minutes` is at least its CPU-minutes a run over the share of the two cores that it gets beside the rest of CI.
 
 ## Sign-off
 
