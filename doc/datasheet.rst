@@ -153,7 +153,7 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 17.5 mW (15.9, 19.1)
      - 40 mW
    * - Power of the logic
-     - 200 MHz, larger of the flow's slow and fast corners
+     - 200 MHz, the flow's default switching activity, larger of its slow and fast corners (fast)
      - 1.5 mW
      -
    * - Total power
@@ -364,7 +364,7 @@ Logic
 
 ``csdac_logic`` holds the input register, the thermometer decoder, the output register and ``refresh_sequencer``. Its testbench (``benches/logic_tb.sv``, Icarus) runs it with ``csdac_model`` at ideal parameters for three whole refresh periods, drives all 1024 codes as a ramp and in a shuffled order (fixed seed), and asserts and releases RST_N twice, once in the middle of a slot and once 0.25 ns before a slot boundary. At every clock it checks that each code reaches IOUT 1.5 periods after it is sampled, that SEL walks cells 0 to 15 and then the spare, 256 clocks a slot, that HOLD[k] closes at clock 16 and opens at clock 240 of slot k and is never high elsewhere, that exactly one SEL line is high at a time, so the model puts exactly one cell at each position and gives the spare exactly one path, and that no output is unknown. Because the model derives its positions from SEL, this check repeats the one-hot check of SEL and cannot see a gap or an overlap of two cells at a handover. The handover itself is shown on transistors by the function row, whose records cross the 0-to-1 boundary at tt and the 15-to-16 boundary at ss_cold and ff_hot, and by ``make boundary``. The reset test (``benches/logic_reset_tb.sv``) starts the registers unknown, holds RST_N low with the clock running, and checks the 55 output bits twice a clock while in reset and for 300 clocks after release.
 
-The layout of ``csdac_logic`` is made by the kit's stock OpenROAD flow (``flow/run.sh``, ``flow/config.mk``, platform ihp-sg13g2) and timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 5% derate on early and late paths at both. Its 218 cells (80 flip-flops) take 5,234 um2 of a 110 um by 110 um core. The GDS and databases stay in ``build/flow``.
+The layout of ``csdac_logic`` is made by the kit's stock OpenROAD flow (``flow/run.sh``, ``flow/config.mk``, platform ihp-sg13g2) and timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 5% derate on early and late paths at both. Its 218 cells (80 flip-flops) take 5,234 um2 of a 110 um by 110 um core. The GDS and databases stay in ``build/flow``. The logic's power is the flow's final ``report_power`` at 200 MHz. The flow reads no VCD or SAIF and sets no switching activity, so OpenSTA's default input activity applies, not the activity of a sine record. Of the two corners the larger is taken, which is the fast one, and it is added to the analog power at tt in the goal ``total_power_mw``, so the total mixes corners on purpose and errs high.
 
 Layout
 ------
