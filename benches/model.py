@@ -1,9 +1,9 @@
 """The real-number model of the DAC, driven by the sequencer, with its parameters from block runs.
 
 The block runs are made here at the bench's own corner: the static DAC (trim search, loaded element
-currents, droop), one refresh slot, the .noise estimate of the closed refresh loop, the data path of
-each element kind toggled up and down, and the whole analog DAC with its clock stopped across three
-slot boundaries. Their figures go into a parameter file, and csdac_model then runs in Icarus on the
+currents), one refresh slot with each cell's droop over the rest of the period, the .noise estimate of
+the closed refresh loop, the data path of each element kind toggled up and down, and the whole analog
+DAC with its clock held while the select lines step through every slot boundary. Their figures go into a parameter file, and csdac_model then runs in Icarus on the
 transistor record's conditions, on a record of sixteen refresh periods, and on a slow ramp through
 every code.
 """
@@ -35,10 +35,14 @@ ELEMENT_KINDS = ["t0", "b0", "b1", "b2", "b3", "b4", "b5"]
 EVENT_SPACING = 4
 FIRST_EVENT = 4
 
-# clock-stopped slot boundary runs: (name, slot before the boundary, code)
-BOUNDARIES = [("thermometer", 0, 512), ("thermometer_full", 0, 1023), ("splitter", 15, 512)]
+# clock-held handover run: (slot entered, code) for each boundary in turn. The first 0-to-1 boundary
+# is at mid-scale, where the output is near zero and the kick adds nothing; the code then goes to full
+# scale and the select lines step from slot 1 round to slot 1 again.
+HANDOVER_STEPS = [(1, 512)] + [(slot % 17, 1023) for slot in range(2, 19)]
+HANDOVER_SPAN = 8
+CODE_SETTLE = 6
 PRE_ROLL = 0.2e-6
-BASELINE = 3
+BASELINE = 2
 
 # the record's first sample after its slot boundary, as the dynamic bench counts it
 BOUNDARY_SAMPLE = dynamic.BOUNDARY - dynamic.LATENCY - dynamic.LEAD_IN
@@ -160,84 +164,149 @@ def toggle_charges(folder, lsb_volt):
     return up, down
 
 
-def boundary_deck(env, holds, calb, slot, code):
-    """The whole analog DAC with its clock held high and a static code, across the end of a slot."""
-    boundary = rising(0, PRE_ROLL + 21e-9)
-    stop = boundary + OFFSET + (TAPS + 1) * PERIOD
-    thermometer, binary = static.code_pattern(code)
-    after = (slot + 1) % static.CELLS
+def handover_edges():
+    """Rising edge of each boundary of the handover run, and the edge at which the code changes."""
+    edges, edge, change = [], 0, None
+    for step, (_, code) in enumerate(HANDOVER_STEPS):
+        if step and code != HANDOVER_STEPS[step - 1][1]:
+            change = edge
+            edge += CODE_SETTLE
+        edges.append(edge)
+        edge += HANDOVER_SPAN
+    return edges, change
+
+
+def handover_deck(env, holds, calb):
+    """The whole analog DAC with its clock held high, stepped through every slot boundary.
+
+    With the clock held the latches are transparent, so the one code change reaches the switches
+    at once and has CODE_SETTLE periods to settle before the next boundary.
+    """
+    first = PRE_ROLL + 21e-9
+    edges, change = handover_edges()
+    stop = rising(edges[-1] + HANDOVER_SPAN, first) + OFFSET
+    slot = (HANDOVER_STEPS[0][0] - 1) % static.CELLS
+    selects = {k: [] for k in range(static.CELLS)}
+    for edge, (entered, _) in zip(edges, HANDOVER_STEPS):
+        # the sequencer's flip-flops move SEL 0.25 ns after the rising edge
+        at = rising(edge, first) + 0.25e-9
+        selects[(entered - 1) % static.CELLS].append((at, 0))
+        selects[entered].append((at, 1))
     lines = ["vclkhigh CLKR 0 {vddd}"] + dynamic.whole_dac()
-    # the sequencer's flip-flops move SEL 0.25 ns after the rising edge
-    edge = boundary + 0.25e-9
-    for k in range(17):
-        initial = 1 if k == slot else 0
-        changes = [(edge, 1 if k == after else 0)]
-        lines += drive(f"SEL{k}", steps(changes, initial, env.vddd), stop)
+    for k in range(static.CELLS):
+        lines += drive(f"SEL{k}", steps(sorted(selects[k]), 1 if k == slot else 0, env.vddd), stop)
         lines += drive(f"HOLD{k}", steps([], 0, env.vddd), stop)
+    codes = [(0.0, HANDOVER_STEPS[0][1])]
+    if change is not None:
+        codes.append((rising(change, first) + 1e-9, HANDOVER_STEPS[-1][1]))
+    patterns = [(time, static.code_pattern(code)) for time, code in codes]
     for k in range(15):
-        lines += drive(f"T{k}", steps([], thermometer[k], env.vddd), stop)
+        levels = [(time, thermometer[k]) for time, (thermometer, _) in patterns]
+        lines += drive(f"T{k}", steps(levels[1:], levels[0][1], env.vddd), stop)
     for bit in range(6):
-        lines += drive(f"B{bit}", steps([], (binary >> bit) & 1, env.vddd), stop)
+        levels = [(time, (binary >> bit) & 1) for time, (_, binary) in patterns]
+        lines += drive(f"B{bit}", steps(levels[1:], levels[0][1], env.vddd), stop)
     lines += [f".ic v({env.inner(static.hold_node(k, 'xdac.xarray'))})={holds[k]:.6f}" for k in range(17)]
     lines += [f".ic v(xdac.calb)={calb:.6f}", f".ic v(SEL{slot})={env.vddd:g}"]
-    control = [".options klu", ".control", "set noaskquit",
+    control = [".options klu", ".control", "set noaskquit", "save v(outp) v(outn)",
                f"tran 50p {stop:.4e} 0 {dynamic.MAX_STEP:.4e}",
-               "wrdata boundary.txt v(outp)-v(outn)", ".endc", ".end"]
-    title = f"csdac slot {slot} to {after} boundary, code {code}, clock held"
+               "wrdata handover.txt v(outp)-v(outn)", ".endc", ".end"]
+    title = "csdac every slot boundary in turn, clock held"
     return env.preamble(title, ("csdac_analog.sp",)) + "\n".join(lines + control) + "\n"
 
 
-def boundary_error(folder, lsb_volt):
-    """Output change of each sample from the boundary on, in LSB, against the samples before it."""
-    time, columns = spice.table(folder / "boundary.txt", 1)
-    output = columns[:, 0] / lsb_volt
-    before = sample_means(time, output, -BASELINE - 1, BASELINE)
-    if np.ptp(before) > 0.02:
-        raise spice.SimulationError(f"{folder.name}: the output still drifts {np.ptp(before):.3f} LSB before the boundary")
-    after = np.array([dynamic.window_mean(time, output, rising(m, PRE_ROLL + 21e-9) + OFFSET,
-                                          rising(m, PRE_ROLL + 21e-9) + OFFSET + PERIOD) for m in range(TAPS)])
-    return after - before.mean(), float(before.mean())
+def handover_errors(folder, lsb_volt):
+    """Output change of each sample after each boundary, in LSB, against the samples just before it.
 
-
-def boundary_parameters(errors):
-    """Position handover, VBC kick and splitter handover of every tap from the boundary runs.
-
-    Each error comes with the output level before the boundary, in LSB. At codes 512 and 1023
-    the two positions that change their cell at the 0-to-1 boundary are both on OUTP, so the
-    difference of the two runs over the difference of their levels is the relative gain step
-    (the kick), and each position holds half of what the kick leaves at code 512. At code 512
-    the splitter's whole input is on OUTN, so its handover is the error with its sign turned.
+    Returns one row of HANDOVER_SPAN samples for each boundary, and the output level before each.
     """
-    both, level = errors["thermometer"]
-    full, full_level = errors["thermometer_full"]
-    splitter, _ = errors["splitter"]
-    if not len(both) == len(full) == len(splitter) == TAPS:
-        raise ValueError(f"each boundary run needs {TAPS} samples")
-    if full_level == level:
-        raise ValueError("the two thermometer boundary runs have the same output level")
-    kick = (np.asarray(full) - np.asarray(both)) / (full_level - level)
-    parameters = {}
-    for tap in range(TAPS):
-        parameters[("handover", 0, tap)] = (both[tap] - kick[tap] * level) / 2
-        parameters[("kick", 0, tap)] = kick[tap]
-        parameters[("handover_splitter", 0, tap)] = -splitter[tap]
+    time, columns = spice.table(folder / "handover.txt", 1)
+    output = columns[:, 0] / lsb_volt
+    first = PRE_ROLL + 21e-9
+    edges, _ = handover_edges()
+    errors, levels = [], []
+    for edge, (entered, _) in zip(edges, HANDOVER_STEPS):
+        before = np.array([dynamic.window_mean(time, output, rising(m, first) + OFFSET,
+                                               rising(m, first) + OFFSET + PERIOD)
+                           for m in range(edge - BASELINE, edge)])
+        if np.ptp(before) > 0.02:
+            raise spice.SimulationError(f"{folder.name}: the output still moves {np.ptp(before):.3f} LSB "
+                                        f"before the boundary into slot {entered}")
+        after = np.array([dynamic.window_mean(time, output, rising(m, first) + OFFSET,
+                                              rising(m, first) + OFFSET + PERIOD)
+                          for m in range(edge, edge + HANDOVER_SPAN)])
+        errors.append(after - before.mean())
+        levels.append(float(before.mean()))
+    return np.array(errors), np.array(levels)
+
+
+def position_weight(position, code, binary_share, dump_share):
+    """Side of a position at a code: +1 on OUTP, -1 on OUTN, and the splitter's net share at 15."""
+    thermometer, binary = static.code_pattern(code)
+    if position < 15:
+        return 1.0 if thermometer[position] else -1.0
+    return sum(share * (1.0 if (binary >> b) & 1 else -1.0) for b, share in enumerate(binary_share)) - dump_share
+
+
+def moved_positions(entered):
+    """The positions whose cell changes at the boundary into a slot."""
+    return [p for p in (entered - 1, entered) if 0 <= p < 16]
+
+
+def handover_parameters(errors, levels, binary_share, dump_share):
+    """Kick and the handover charge of a moved position at each boundary, for every tap.
+
+    The two 0-to-1 boundaries, at mid-scale and at full scale, move the same two positions at
+    different output levels, so their difference over the difference of levels is the relative
+    gain step (the kick). Every boundary's error less the kick at its level is then the sum of its
+    moved positions' charges, each on its own side; a position's charge is that sum over the sum
+    of their weights, so both positions of a boundary carry the same charge.
+    """
+    errors, levels = np.asarray(errors, dtype=float), np.asarray(levels, dtype=float)
+    if errors.shape != (len(HANDOVER_STEPS), HANDOVER_SPAN) or levels.shape != (len(HANDOVER_STEPS),):
+        raise ValueError(f"the handover run needs {HANDOVER_SPAN} samples at each of {len(HANDOVER_STEPS)} boundaries")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(levels)):
+        raise ValueError("the handover run holds a value that is not finite")
+    pair = [i for i, (entered, _) in enumerate(HANDOVER_STEPS) if entered == 1]
+    if len(pair) != 2 or abs(levels[pair[1]] - levels[pair[0]]) < 100:
+        raise ValueError("the kick needs the 0-to-1 boundary at two output levels at least 100 LSB apart")
+    kick = (errors[pair[1]] - errors[pair[0]]) / (levels[pair[1]] - levels[pair[0]])
+    parameters = {("kick", 0, tap): kick[tap] for tap in range(HANDOVER_SPAN)}
+    for i, (entered, code) in enumerate(HANDOVER_STEPS):
+        if i == pair[1]:
+            continue
+        weight = sum(position_weight(p, code, binary_share, dump_share) for p in moved_positions(entered))
+        if abs(weight) < 0.5:
+            raise ValueError(f"the positions moved into slot {entered} cancel at code {code}")
+        for tap in range(HANDOVER_SPAN):
+            parameters[("handover", entered, tap)] = (errors[i, tap] - kick[tap] * levels[i]) / weight
     return parameters
 
 
+# cells of the refresh deck that are held near their own trim from the droop window's start to the
+# end of the period: cells 0, 1 and 4 after their refresh, 8 to 15 never refreshed in it
+DROOP_CELLS = [0, 1, 4] + list(range(8, 16))
+DROOP_START = 5320e-9
+DROOP_STOP = 25600e-9
+
+
 def refresh_deck(env):
-    """The refresh bench's slot of cell 4, also printing its signed error and drift."""
+    """The refresh bench's slot of cell 4, also printing its signed error and each held cell's drift."""
     text = (spice.ROOT / "benches/refresh.sp").read_text().replace("$ROOT", str(spice.ROOT))
     title, body = text.split("\n", 1)
     body = re.sub(r"xarray\.(xcell\d+|xspare)\.(\w+)", lambda m: env.inner(m.group(0)), body)
-    signed = "\n".join([
-        "let signed_after_lsb = (aftercell - reference)/lsb",
-        "let drift_lsb_per_us = (residualcell - aftercell)/lsb/20.28",
-        'echo "model_after_lsb = $&signed_after_lsb"',
-        'echo "model_drift_lsb_per_us = $&drift_lsb_per_us"',
-        ".endc"])
-    if body.count(".endc") != 1:
-        raise spice.SimulationError("the refresh deck no longer has one control block")
-    return env.preamble(title) + body.replace(".endc", signed)
+    window_us = (DROOP_STOP - DROOP_START) * 1e6
+    signed = ["let signed_after_lsb = (aftercell - reference)/lsb",
+              'echo "model_after_lsb = $&signed_after_lsb"']
+    for cell in DROOP_CELLS:
+        signed += [f"meas tran droopstart{cell} find i(vpos{cell}) at={DROOP_START * 1e9:.0f}n",
+                   f"meas tran droopstop{cell} find i(vpos{cell}) at={DROOP_STOP * 1e9:.0f}n",
+                   f"let drift{cell} = (droopstop{cell} - droopstart{cell})/lsb/{window_us:.2f}",
+                   f'echo "model_drift_{cell}_lsb_per_us = $&drift{cell}"']
+    if body.count(".endc") != 1 or body.count(".save ") != 1:
+        raise spice.SimulationError("the refresh deck no longer has one control block and one .save")
+    saves = ".save " + " ".join(f"i(vpos{cell})" for cell in DROOP_CELLS) + "\n.save "
+    return env.preamble(title) + body.replace(".save ", saves).replace(".endc", "\n".join(signed + [".endc"]))
 
 
 def noise_deck(env):
@@ -255,7 +324,6 @@ def static_parameters(env):
     walk, precal_walk = static.service_patterns(), static.precal_patterns()
     service = static.slot_run(env, static.SPARE, holds, trim=False,
                               sweeps=[("service", walk, None), ("precal", precal_walk, [nominal] * static.CELLS)])
-    forced, _ = static.forced_run(env, holds, linearity.DROOP_WINDOW)
     sweep, precal = service["service"], service["precal"]
 
     served = [linearity.cell_current(sweep, f"t{p}") for p in range(static.THERMOMETER)] + [linearity.feed(sweep)]
@@ -274,7 +342,6 @@ def static_parameters(env):
 
     outp = [float(np.mean(sweep["outp"][[sum(t) == level for t, _ in walk]])) for level in static.BINARY_LEVELS]
     parameters.update(binary_parameters(linearity.binary_table(sweep, walk), outp, served[15]))
-    parameters.update(droop_parameters(forced["first"], forced["second"], linearity.DROOP_WINDOW, unit))
     return parameters, served, unit, holds
 
 
@@ -303,20 +370,16 @@ def binary_parameters(table, outp, feed):
     return parameters
 
 
-def droop_parameters(first, second, window, unit):
-    """Drift of each cell in LSB a microsecond, from the element currents at the ends of two windows.
+def droop_parameters(drift):
+    """Drift of every cell in LSB a microsecond from the refresh deck's held cells.
 
-    The six binary elements share cell 15, whose 63 LSB in them stand for its 64, and the spare,
-    which serves no element in slot 16, takes the mean of the others.
+    drift maps each cell of DROOP_CELLS to its own drift. The cells that the deck trims to the ends
+    of their range (2, 3, 6, 7), cell 5, which is refreshed at the end, and the spare take the mean.
     """
-    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
-    if first.shape != (len(static.ELEMENTS),) or second.shape != first.shape:
-        raise ValueError(f"droop needs {len(static.ELEMENTS)} element currents at each time")
-    rate = (second - first) / window
-    cell_rate = {int(e[1:]): rate[i] for i, e in enumerate(static.ELEMENTS) if e[0] == "t"}
-    cell_rate[15] = rate[static.THERMOMETER:].sum() * 64 / 63
-    cell_rate[static.SPARE] = float(np.mean(list(cell_rate.values())))
-    return {("droop_per_us", c, 0): cell_rate[c] * 1e-6 / unit for c in range(static.CELLS)}
+    if sorted(drift) != sorted(DROOP_CELLS) or not all(np.isfinite(list(drift.values()))):
+        raise ValueError(f"droop needs a finite drift for each of cells {DROOP_CELLS}")
+    mean = float(np.mean(list(drift.values())))
+    return {("droop_per_us", c, 0): float(drift.get(c, mean)) for c in range(static.CELLS)}
 
 
 def write_parameters(path, parameters):
@@ -391,10 +454,8 @@ def main():
     # dynamic block runs, side by side
     jobs = [(env.folder / "refresh", "refresh", refresh_deck(env)),
             (env.folder / "noise", "noise", noise_deck(env)),
-            (env.folder / "elements", "elements", element_deck(env, holds[0]))]
-    for name, slot, code in BOUNDARIES:
-        jobs.append((env.folder / f"boundary_{name}", "boundary",
-                     boundary_deck(env, holds, holds[static.SPARE] - 1.0, slot, code)))
+            (env.folder / "elements", "elements", element_deck(env, holds[0])),
+            (env.folder / "handover", "handover", handover_deck(env, holds, holds[static.SPARE] - 1.0))]
     logs = spice.run_parallel(jobs)
 
     refresh = spice.values(logs[0], "model_")
@@ -403,6 +464,7 @@ def main():
     for c in range(static.CELLS):
         own = served[c] / unit if c < 16 else 64.0
         parameters[("cell_after", c, 0)] = own + refresh["after_lsb"]
+    parameters.update(droop_parameters({c: refresh[f"drift_{c}_lsb_per_us"] for c in DROOP_CELLS}))
 
     up, down = toggle_charges(env.folder / "elements", lsb_volt)
     for e in range(len(ELEMENT_KINDS)):
@@ -410,8 +472,9 @@ def main():
             parameters[("toggle_up", e, tap)] = up[e, tap]
             parameters[("toggle_down", e, tap)] = down[e, tap]
 
-    errors = {name: boundary_error(env.folder / f"boundary_{name}", lsb_volt) for name, _, _ in BOUNDARIES}
-    parameters.update(boundary_parameters(errors))
+    errors, levels = handover_errors(env.folder / "handover", lsb_volt)
+    parameters.update(handover_parameters(errors, levels, [parameters[("binary_share", b, 0)] for b in range(6)],
+                                          parameters[("dump_share", 0, 0)]))
 
     # the model on the record, the long record and the ramp
     compile_model(env.folder)
@@ -434,23 +497,26 @@ def main():
     print(f"lsb_ua = {unit * 1e6:.4f}")
     print(f"cell_after_error_lsb = {refresh['after_lsb']:.5f}")
     print(f"refresh_noise_lsb = {noise:.5f}")
-    print(f"droop_lsb_per_us = {max(abs(parameters[('droop_per_us', c, 0)]) for c in range(17)):.3e}")
+    droop = [parameters[("droop_per_us", c, 0)] for c in range(static.CELLS)]
+    print(f"droop_lsb_per_us = {max(droop, key=abs):.3e}")
+    print(f"droop_mean_lsb_per_us = {np.mean(droop):.3e}")
     print(f"toggle_thermometer_up_lsb = {up[0, 0]:.4f}")
     print(f"toggle_thermometer_down_lsb = {down[0, 0]:.4f}")
     print(f"toggle_b0_up_lsb = {up[1, 0]:.4f}")
     print(f"toggle_b0_down_lsb = {down[1, 0]:.4f}")
-    print(f"handover_lsb = {parameters[('handover', 0, 0)]:.4f}")
-    print(f"handover_splitter_lsb = {parameters[('handover_splitter', 0, 0)]:.4f}")
+    for slot in range(static.CELLS):
+        print(f"handover_{slot}_lsb = {parameters[('handover', slot, 0)]:.4f}")
+        print(f"handover_{slot}_sum_lsb = {sum(parameters[('handover', slot, tap)] for tap in range(HANDOVER_SPAN)):.4f}")
     print(f"kick_first_ppm = {parameters[('kick', 0, 0)] * 1e6:.2f}")
     print("parameters from block runs at this corner:")
     print("  cell_before, spare_shift, thermo_share, thermo_conductance, binary_share, binary_conductance,")
     print("  dump_share: static trim search and loaded slot 16 sweeps (slot*/sweep.txt)")
-    print("  droop_per_us: forced outputs, hold nodes floating (forced/forced.log)")
+    print("  droop_per_us: held cells of the refresh deck over 20.28 us (refresh/refresh.log)")
     print("  cell_after: loaded slot 16 currents plus the refresh slot's error (refresh/refresh.log)")
     print("  refresh_noise: .noise of the closed refresh loop at nominal trim (noise/noise.log)")
     print("  toggle_up, toggle_down: element data paths (elements/elements.txt)")
-    print("  handover, kick: clock-stopped boundary 0 to 1 at codes 512 and 1023 (boundary_thermometer*)")
-    print("  handover_splitter: clock-stopped boundary 15 to 16 at code 512 (boundary_splitter)")
+    print("  handover (a moved position's charge at the boundary into each slot), kick: the clock-held")
+    print("  run through every boundary, 0 to 1 at codes 512 and 1023 and the rest at 1023 (handover/handover.txt)")
 
 
 def logged_figures(path):

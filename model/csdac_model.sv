@@ -33,8 +33,7 @@ module csdac_model (
     // signed charges in LSB periods, from the dynamic block runs
     real toggle_up [7][2];        // element type (0 thermometer, 1..6 binary bit 0..5), then taps
     real toggle_down [7][2];
-    real handover [TAPS];         // a thermometer position changing its cell
-    real handover_splitter [TAPS];// the splitter input changing its cell
+    real handover [CELLS][TAPS];  // a position changing its cell, by the slot entered
     real kick [TAPS];             // relative gain step of every cell after a slot boundary
 
     // state
@@ -77,8 +76,8 @@ module csdac_model (
                 toggle_down[e][n] = 0.0;
             end
         for (int n = 0; n < TAPS; n++) begin
-            handover[n] = 0.0;
-            handover_splitter[n] = 0.0;
+            for (int s = 0; s < CELLS; s++)
+                handover[s][n] = 0.0;
             kick[n] = 0.0;
             charge[n] = 0.0;
             gain[n] = 0.0;
@@ -140,9 +139,7 @@ module csdac_model (
             else if (name == "toggle_down")
                 toggle_down[index][tap] = value;
             else if (name == "handover")
-                handover[tap] = value;
-            else if (name == "handover_splitter")
-                handover_splitter[tap] = value;
+                handover[index][tap] = value;
             else if (name == "kick")
                 kick[tap] = value;
             else if (name == "seed")
@@ -166,6 +163,17 @@ module csdac_model (
         return on ? 1.0 : -1.0;
     endfunction
 
+    // net share of a position's current on OUTP less that on OUTN; position 15 feeds the splitter
+    function automatic real weight(int k);
+        real share;
+        if (k < 15)
+            return side(T[k]);
+        share = -dump_share;
+        for (int b = 0; b < 6; b++)
+            share += binary_share[b] * side(B[b]);
+        return share;
+    endfunction
+
     // current into one side of 50 ohm from elements whose currents fall by g per volt there
     function automatic real loaded(real sum, real weighted);
         real volt_per_lsb = LOAD_OHM * LSB_AMPERE;
@@ -184,6 +192,7 @@ module csdac_model (
         real elapsed_us, served, head, sum_p, sum_n, weighted_p, weighted_n, element;
         real static_out, dynamic_out;
         logic [16:0] moved;
+        int entered;
 
         // the sequencer's outputs move just after this edge, and act on this period
         #0.1;
@@ -202,7 +211,8 @@ module csdac_model (
             end
         end
 
-        // a slot boundary moves the spare and two cells, once for each position that changes its cell
+        // a slot boundary moves the spare and up to two cells, each moved position with the charge
+        // of the slot entered on its own side
         for (int n = 0; n < TAPS - 1; n++) begin
             charge[n] = charge[n + 1];
             gain[n] = gain[n + 1];
@@ -210,18 +220,18 @@ module csdac_model (
         charge[TAPS - 1] = 0.0;
         gain[TAPS - 1] = 0.0;
         moved = SEL ^ select_state;
-        if (moved != '0)
+        if (moved != '0) begin
+            entered = 0;
+            for (int s = 0; s < CELLS; s++)
+                if (SEL[s])
+                    entered = s;
             for (int n = 0; n < TAPS; n++) begin
                 gain[n] += kick[n];
-                for (int k = 0; k < 15; k++)
+                for (int k = 0; k < 16; k++)
                     if (moved[k])
-                        charge[n] += handover[n] * side(T[k]);
-                if (moved[15]) begin
-                    for (int b = 0; b < 6; b++)
-                        charge[n] += handover_splitter[n] * binary_share[b] * side(B[b]);
-                    charge[n] -= handover_splitter[n] * dump_share;
-                end
+                        charge[n] += handover[entered][n] * weight(k);
             end
+        end
 
         // switching charge of every element that changes side, this period and the next
         for (int k = 0; k < 15; k++)

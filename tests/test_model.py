@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import dynamic, model
-from csdac import spice
+from csdac import measure, spice
 
 LATENCY = 2
 BOUNDARY = 256
@@ -88,21 +88,38 @@ def test_binary_switching_charge_on_both_taps_and_both_edges_of_its_own_bit(fold
 @pytest.mark.parametrize("code, sign", [(1023, 1.0), (64 * 2 + 5, 1.0), (5, -1.0)])
 def test_position_handover_lands_on_the_side_of_each_moved_position(folder, code, sign):
     # slot 0 to 1 moves positions 0 and 1
-    found = held_error(folder, code, BOUNDARY + 8, {("handover", 0, 0): 0.25, ("handover", 0, 1): 0.05})
+    found = held_error(folder, code, BOUNDARY + 8, {("handover", 1, 0): 0.25, ("handover", 1, 1): 0.05})
     assert found[BOUNDARY] == pytest.approx(2 * 0.25 * sign)
     assert found[BOUNDARY + 1] == pytest.approx(2 * 0.05 * sign)
     assert np.abs(np.delete(found[LATENCY:], [BOUNDARY - LATENCY, BOUNDARY + 1 - LATENCY])).max() < 1e-9
 
 
+def test_position_handover_on_opposite_sides_cancels(folder):
+    # at code 64 position 0 is on OUTP and position 1 on OUTN
+    found = held_error(folder, 64, BOUNDARY + 4, {("handover", 1, 0): 0.25})
+    assert np.abs(found[LATENCY:]).max() < 1e-9
+
+
+def test_every_boundary_takes_the_charge_of_the_slot_it_enters(folder):
+    charges = {("handover", slot, 0): 0.01 * (slot + 1) * (-1) ** slot for slot in range(17)}
+    clocks = 18 * BOUNDARY + 4
+    found = held_error(folder, 1023, clocks, charges)
+    splitter = 62 / 64
+    for boundary in range(1, 18):
+        entered = boundary % 17
+        weight = {0: 1.0, 15: 1.0 + splitter, 16: splitter}.get(entered, 2.0)
+        assert found[boundary * BOUNDARY] == pytest.approx(charges[("handover", entered, 0)] * weight, abs=1e-5)
+        assert abs(found[boundary * BOUNDARY + 1]) < 1e-5
+
+
 @pytest.mark.parametrize("code, share", [(3 * 64 + 0b101101, (45 - 18 - 1) / 64), (0, -1.0), (63, 62 / 64)])
 def test_splitter_handover_follows_the_binary_code(folder, code, share):
-    # slot 14 to 15 and slot 15 to 16 each move position 15, the splitter's input
-    parameters = {("handover_splitter", 0, 0): 0.3, ("handover_splitter", 0, 1): -0.1}
+    # slot 15 to 16 moves position 15, the splitter's input, alone
+    parameters = {("handover", 16, 0): 0.3, ("handover", 16, 1): -0.1}
     found = held_error(folder, code, 16 * BOUNDARY + 4, parameters)
-    for boundary in (15 * BOUNDARY, 16 * BOUNDARY):
-        assert found[boundary] == pytest.approx(0.3 * share)
-        assert found[boundary + 1] == pytest.approx(-0.1 * share)
-    assert np.abs(found[LATENCY:15 * BOUNDARY]).max() < 1e-9
+    assert found[16 * BOUNDARY] == pytest.approx(0.3 * share)
+    assert found[16 * BOUNDARY + 1] == pytest.approx(-0.1 * share)
+    assert np.abs(found[LATENCY:16 * BOUNDARY]).max() < 1e-9
 
 
 def test_kick_is_a_gain_step_after_the_boundary(folder):
@@ -270,50 +287,99 @@ def test_a_missing_element_record_fails(tmp_path):
         model.toggle_charges(tmp_path, 0.2e-3)
 
 
-def boundary_record(tmp_path, errors, drift=0.0, level=100.0):
+def handover_record(tmp_path, errors, levels, drift=0.0):
+    """A handover.txt with each boundary's transient on its first samples and a level for each code."""
     lsb_volt = 0.2e-3
     first = model.PRE_ROLL + 21e-9
-    stop = model.rising(model.TAPS + 2, first)
-    pieces = [([0.0, stop], [level - drift * first / model.PERIOD, level + drift * (stop - first) / model.PERIOD])]
-    for tap, value in enumerate(errors):
-        pieces.append(bump(model.rising(tap, first) + model.OFFSET, value * model.PERIOD))
+    edges, change = model.handover_edges()
+    stop = model.rising(edges[-1] + model.HANDOVER_SPAN, first) + 1e-9
+    pieces = [([0.0, stop], [levels[0], levels[0] + drift * stop / model.PERIOD])]
+    if change is not None:
+        at = model.rising(change, first) + 1e-9
+        pieces.append(([at, at + 0.2e-9], [0.0, levels[-1] - levels[0]]))
+    for edge, row in zip(edges, errors):
+        for tap, value in enumerate(row):
+            if value:
+                pieces.append(bump(model.rising(edge + tap, first) + model.OFFSET, value * model.PERIOD))
     time, output = piecewise(stop, pieces)
-    (tmp_path / "boundary").mkdir()
-    wrdata(tmp_path / "boundary" / "boundary.txt", time, output * lsb_volt)
-    return tmp_path / "boundary", lsb_volt
+    (tmp_path / "handover").mkdir()
+    wrdata(tmp_path / "handover" / "handover.txt", time, output * lsb_volt)
+    return tmp_path / "handover", lsb_volt
 
 
-def test_boundary_error_reads_each_tap_with_its_sign(tmp_path):
-    errors = np.linspace(0.6, -0.3, model.TAPS)
-    found, level = model.boundary_error(*boundary_record(tmp_path, errors))
-    np.testing.assert_allclose(found, errors, atol=1e-6)
-    assert level == pytest.approx(100.0)
+def transients(scale=1.0):
+    """A distinct transient for each boundary, over the taps that end before the next baseline."""
+    rows = np.zeros((len(model.HANDOVER_STEPS), model.HANDOVER_SPAN))
+    for i in range(rows.shape[0]):
+        rows[i, :model.HANDOVER_SPAN - model.BASELINE] = scale * (0.05 * (i + 1) - 0.4) * 0.5 ** np.arange(
+            model.HANDOVER_SPAN - model.BASELINE)
+    return rows
 
 
-def test_a_drifting_boundary_run_fails(tmp_path):
+def test_handover_errors_read_each_boundary_with_its_sign(tmp_path):
+    rows = transients()
+    levels = [0.4] + [1022.0] * (len(rows) - 1)
+    errors, found_levels = model.handover_errors(*handover_record(tmp_path, rows, levels))
+    np.testing.assert_allclose(errors, rows, atol=1e-6)
+    np.testing.assert_allclose(found_levels, levels, atol=1e-6)
+
+
+def test_a_drifting_handover_run_fails(tmp_path):
+    rows = transients(0.0)
+    levels = [0.4] + [1022.0] * (len(rows) - 1)
     with pytest.raises(spice.SimulationError):
-        model.boundary_error(*boundary_record(tmp_path, np.zeros(model.TAPS), drift=0.01))
+        model.handover_errors(*handover_record(tmp_path, rows, levels, drift=0.03))
 
 
-def test_boundary_parameters_split_handover_and_kick():
-    taps = np.arange(model.TAPS)
-    handover = 0.4 * 0.5 ** taps
-    kick = -1e-4 * 0.7 ** taps
-    splitter = 0.3 * (-0.5) ** taps
-    errors = {"thermometer": (2 * handover + kick * 0.5, 0.5),
-              "thermometer_full": (2 * handover + kick * 1022.0, 1022.0),
-              "splitter": (splitter, 0.5)}
-    parameters = model.boundary_parameters(errors)
+def test_handover_steps_cover_every_boundary_once_and_the_first_twice():
+    entered = [slot for slot, _ in model.HANDOVER_STEPS]
+    assert sorted(entered) == sorted(list(range(17)) + [1])
+    assert entered[0] == entered[-1] == 1
+    assert all((later - earlier) % 17 == 1 for earlier, later in zip(entered, entered[1:]))
+    edges, change = model.handover_edges()
+    assert np.all(np.diff(edges) >= model.HANDOVER_SPAN)
+    assert edges[0] + model.HANDOVER_SPAN <= change < edges[1] - model.BASELINE
+
+
+def test_handover_parameters_split_positions_and_kick():
+    shares, dump = [(1 << b) / 64 * (1 + 0.01 * b) for b in range(6)], 0.9 / 64
+    splitter = sum(shares) - dump
+    taps = np.arange(model.HANDOVER_SPAN)
+    kick = -1.5e-4 * 0.6 ** taps
+    charge = {slot: (0.02 * slot - 0.15) * 0.5 ** taps for slot in range(17)}
+    levels = np.array([0.4] + [1022.0] * (len(model.HANDOVER_STEPS) - 1))
+    errors = []
+    for (entered, code), level in zip(model.HANDOVER_STEPS, levels):
+        weight = {0: 1.0, 15: 1.0 + splitter, 16: splitter}.get(entered, 2.0)
+        errors.append(charge[entered] * weight + kick * level)
+    parameters = model.handover_parameters(errors, levels, shares, dump)
     for tap in taps:
-        assert parameters[("handover", 0, tap)] == pytest.approx(handover[tap], abs=1e-9)
         assert parameters[("kick", 0, tap)] == pytest.approx(kick[tap], rel=1e-9)
-        assert parameters[("handover_splitter", 0, tap)] == pytest.approx(-splitter[tap])
+        for slot in range(17):
+            assert parameters[("handover", slot, tap)] == pytest.approx(charge[slot][tap], abs=1e-12)
 
 
-def test_boundary_parameters_need_two_levels():
-    errors = {name: (np.zeros(model.TAPS), 0.5) for name in ("thermometer", "thermometer_full", "splitter")}
+def test_handover_parameters_refuse_a_bad_run():
+    count = len(model.HANDOVER_STEPS)
+    good = np.zeros((count, model.HANDOVER_SPAN))
     with pytest.raises(ValueError):
-        model.boundary_parameters(errors)
+        model.handover_parameters(good[:-1], np.full(count - 1, 1022.0), [1 / 64] * 6, 1 / 64)
+    with pytest.raises(ValueError):
+        model.handover_parameters(good, np.full(count, 1022.0), [1 / 64] * 6, 1 / 64)
+    bad = good.copy()
+    bad[3, 2] = np.nan
+    with pytest.raises(ValueError):
+        model.handover_parameters(bad, np.array([0.4] + [1022.0] * (count - 1)), [1 / 64] * 6, 1 / 64)
+
+
+def test_position_weight_follows_the_code():
+    shares, dump = [(1 << b) / 64 for b in range(6)], 1 / 64
+    assert model.position_weight(3, 4 * 64, shares, dump) == 1.0
+    assert model.position_weight(4, 4 * 64, shares, dump) == -1.0
+    assert model.position_weight(15, 5, shares, dump) == pytest.approx((5 - 58 - 1) / 64)
+    assert model.moved_positions(0) == [0]
+    assert model.moved_positions(16) == [15]
+    assert model.moved_positions(7) == [6, 7]
 
 
 def test_binary_parameters_give_shares_conductances_and_dump():
@@ -341,23 +407,17 @@ def test_binary_parameters_refuse_a_bad_table(table, outp):
 
 
 def test_droop_parameters_per_cell():
-    unit = 250e-6 / 64
-    first = np.full(21, 1e-4)
-    second = first.copy()
-    second[3] += 2 * unit * 1e-3
-    second[15:] -= np.array([1, 2, 4, 8, 16, 32]) / 63 * unit * 1e-3
-    parameters = model.droop_parameters(first, second, 1e-6, unit)
-    assert parameters[("droop_per_us", 3, 0)] == pytest.approx(2e-3)
-    assert parameters[("droop_per_us", 15, 0)] == pytest.approx(-1e-3 * 64 / 63)
-    assert parameters[("droop_per_us", 0, 0)] == 0.0
-    assert parameters[("droop_per_us", 16, 0)] == pytest.approx((2e-3 - 1e-3 * 64 / 63) / 16)
+    drift = {cell: 1e-4 * (cell + 1) * (-1) ** cell for cell in model.DROOP_CELLS}
+    parameters = model.droop_parameters(drift)
+    mean = np.mean(list(drift.values()))
+    for cell in range(17):
+        expected = drift.get(cell, mean)
+        assert parameters[("droop_per_us", cell, 0)] == pytest.approx(expected, rel=1e-12)
+    assert parameters[("droop_per_us", 9, 0)] == pytest.approx(-1e-3)
     with pytest.raises(ValueError):
-        model.droop_parameters(first[:20], second[:20], 1e-6, unit)
-
-
-def test_record_boundary_sample_is_the_dynamic_bench_s():
-    # the dynamic bench averages code clock c from rising edge c + LATENCY, and SEL moves on edge BOUNDARY
-    assert model.BOUNDARY_SAMPLE + dynamic.LEAD_IN + dynamic.LATENCY == dynamic.BOUNDARY
+        model.droop_parameters({cell: 0.0 for cell in model.DROOP_CELLS[1:]})
+    with pytest.raises(ValueError):
+        model.droop_parameters({**drift, 4: float("nan")})
 
 
 def test_refresh_spur_reads_an_injected_sideband():
