@@ -30,10 +30,12 @@ REFRESH_CLOCKS = 17 * 256
 TAPS = 16
 TOGGLE_TAPS = 2
 
-# element data path run
+# element data path run; the loads then return to RETURN_VOLT on one side and to ground on the
+# other, so that each toggle is repeated at either sign of a full-scale output
 ELEMENT_KINDS = ["t0", "b0", "b1", "b2", "b3", "b4", "b5"]
 EVENT_SPACING = 4
 FIRST_EVENT = 4
+RETURN_VOLT = 0.2
 
 # clock-held handover run: (slot entered, code) for each boundary in turn. The first 0-to-1 boundary
 # is at mid-scale, where the output is near zero and the kick adds nothing; the code then goes to full
@@ -94,6 +96,24 @@ def element_events():
     return events
 
 
+def slope_events():
+    """The same events with OUTP's load returned to RETURN_VOLT, then OUTN's, each after a free slot.
+
+    Returns (kind, level, clock, side) with side +1 for OUTP raised and -1 for OUTN raised, and the
+    clock at which each return moves.
+    """
+    events, moves = [], []
+    clock = element_events()[-1][2] + EVENT_SPACING
+    for side in (1, -1):
+        moves.append(clock)
+        clock += EVENT_SPACING
+        for kind in ELEMENT_KINDS:
+            for level in (1, 0):
+                events.append((kind, level, clock, side))
+                clock += EVENT_SPACING
+    return events, moves
+
+
 def element_deck(env, hold):
     """One thermometer element and the splitter with its six binary elements, each with its own cell.
 
@@ -101,7 +121,16 @@ def element_deck(env, hold):
     does, so an event at sample m reaches the output at rising edge m.
     """
     events = element_events()
-    stop = rising(events[-1][2] + EVENT_SPACING) + 1e-9
+    raised, moves = slope_events()
+    stop = rising(raised[-1][2] + EVENT_SPACING) + 1e-9
+    returns = {1: [(0.0, 0.0), (rising(moves[0]) + 1e-9, RETURN_VOLT), (rising(moves[1]) + 1e-9, 0.0)],
+               -1: [(0.0, 0.0), (rising(moves[1]) + 1e-9, RETURN_VOLT)]}
+    ramps = {}
+    for side, levels in returns.items():
+        points = [(0.0, 0.0)]
+        for time, volt in levels[1:]:
+            points += [(time, points[-1][1]), (time + 100e-12, volt)]
+        ramps[side] = " ".join(f"{time:.5e} {volt}" for time, volt in points + [(stop, points[-1][1])])
     lines = [
         ".include " + str(spice.ROOT / "circuits/floating_cell.sp"),
         "vdda VDDA 0 {vdd}",
@@ -122,8 +151,10 @@ def element_deck(env, hold):
         "xdt0 VDDD 0 QT0 QBT0 GPT0 GNT0 lowcross_driver",
         "xst0 VDDD POS0 OUTP OUTN GPT0 GNT0 switch_pair units=64",
         "xsdump VDDD COMDUMP OUTP OUTN VDDD 0 switch_pair units=1",
-        "rloadp OUTP 0 50",
-        "rloadn OUTN 0 50",
+        f"vretp RETP 0 pwl({ramps[1]})",
+        f"vretn RETN 0 pwl({ramps[-1]})",
+        "rloadp OUTP RETP 50",
+        "rloadn OUTN RETN 50",
         "cloadp OUTP 0 2p",
         "cloadn OUTN 0 2p",
         "xwoutp OUTP 0 cparasitic c=300f",
@@ -135,7 +166,8 @@ def element_deck(env, hold):
                   f"xsb{bit} VDDD COMB{bit} OUTP OUTN GPB{bit} GNB{bit} switch_pair units={2 ** bit}"]
     for kind in ELEMENT_KINDS:
         node = "T0" if kind == "t0" else f"B{kind[1]}"
-        changes = [(rising(m - 1) + PERIOD / 2 + 0.25e-9, level) for name, level, m in events if name == kind]
+        changes = [(rising(m - 1) + PERIOD / 2 + 0.25e-9, level)
+                   for name, level, m, *_ in events + raised if name == kind]
         lines += drive(node, steps(changes, 0, env.vddd), stop)
     control = [".options klu", ".control", "set noaskquit",
                f"tran 50p {stop:.4e} 0 {dynamic.MAX_STEP:.4e}",
@@ -162,6 +194,36 @@ def toggle_charges(folder, lsb_volt):
             raise spice.SimulationError(f"element {kind} has not settled {EVENT_SPACING - 2} periods after its event")
         (up if level else down)[ELEMENT_KINDS.index(kind)] = samples[:TOGGLE_TAPS] - settled
     return up, down
+
+
+def toggle_slopes(folder, lsb_volt):
+    """Change of each toggle's charge, in LSB periods, per volt of OUTP less OUTN before it.
+
+    Each event is read against its settled level as in toggle_charges, once with OUTP's load raised
+    and once with OUTN's; the slope is the mean of the up and down events' slopes.
+    """
+    time, columns = spice.table(folder / "elements.txt", 1)
+    volt = columns[:, 0]
+    output = volt / lsb_volt
+    charge = {}
+    events, _ = slope_events()
+    for kind, level, m, side in events:
+        samples = sample_means(time, output, m, EVENT_SPACING)
+        settled = samples[-1]
+        if abs(samples[-2] - settled) > 0.02:
+            raise spice.SimulationError(f"element {kind} has not settled with the {'OUTP' if side > 0 else 'OUTN'} "
+                                        "load raised")
+        before = dynamic.window_mean(time, volt, rising(m - 1) + OFFSET, rising(m - 1) + OFFSET + PERIOD)
+        charge[(kind, level, side)] = (samples[:TOGGLE_TAPS] - settled, before)
+    slopes = np.zeros((len(ELEMENT_KINDS), TOGGLE_TAPS))
+    for e, kind in enumerate(ELEMENT_KINDS):
+        for level in (1, 0):
+            (high, high_volt), (low, low_volt) = charge[(kind, level, 1)], charge[(kind, level, -1)]
+            if high_volt - low_volt < RETURN_VOLT:
+                raise spice.SimulationError(f"element {kind}: the raised loads moved the output only "
+                                            f"{high_volt - low_volt:.3f} V")
+            slopes[e] += (high - low) / (high_volt - low_volt) / 2
+    return slopes
 
 
 def handover_edges():
@@ -467,10 +529,12 @@ def main():
     parameters.update(droop_parameters({c: refresh[f"drift_{c}_lsb_per_us"] for c in DROOP_CELLS}))
 
     up, down = toggle_charges(env.folder / "elements", lsb_volt)
+    slopes = toggle_slopes(env.folder / "elements", lsb_volt)
     for e in range(len(ELEMENT_KINDS)):
         for tap in range(TOGGLE_TAPS):
             parameters[("toggle_up", e, tap)] = up[e, tap]
             parameters[("toggle_down", e, tap)] = down[e, tap]
+            parameters[("toggle_slope", e, tap)] = slopes[e, tap]
 
     errors, levels = handover_errors(env.folder / "handover", lsb_volt)
     parameters.update(handover_parameters(errors, levels, [parameters[("binary_share", b, 0)] for b in range(6)],
@@ -504,6 +568,9 @@ def main():
     print(f"toggle_thermometer_down_lsb = {down[0, 0]:.4f}")
     print(f"toggle_b0_up_lsb = {up[1, 0]:.4f}")
     print(f"toggle_b0_down_lsb = {down[1, 0]:.4f}")
+    print(f"toggle_thermometer_slope_lsb_per_v = {slopes[0, 0]:.4f}")
+    print(f"toggle_thermometer_slope_second_lsb_per_v = {slopes[0, 1]:.4f}")
+    print(f"toggle_b5_slope_lsb_per_v = {slopes[6, 0]:.4f}")
     for slot in range(static.CELLS):
         print(f"handover_{slot}_lsb = {parameters[('handover', slot, 0)]:.4f}")
         print(f"handover_{slot}_sum_lsb = {sum(parameters[('handover', slot, tap)] for tap in range(HANDOVER_SPAN)):.4f}")
@@ -514,7 +581,8 @@ def main():
     print("  droop_per_us: held cells of the refresh deck over 20.28 us (refresh/refresh.log)")
     print("  cell_after: loaded slot 16 currents plus the refresh slot's error (refresh/refresh.log)")
     print("  refresh_noise: .noise of the closed refresh loop at nominal trim (noise/noise.log)")
-    print("  toggle_up, toggle_down: element data paths (elements/elements.txt)")
+    print("  toggle_up, toggle_down: element data paths, loads to ground (elements/elements.txt)")
+    print("  toggle_slope: the same toggles with either load returned to 0.2 V (elements/elements.txt)")
     print("  handover (a moved position's charge at the boundary into each slot), kick: the clock-held")
     print("  run through every boundary, 0 to 1 at codes 512 and 1023 and the rest at 1023 (handover/handover.txt)")
 

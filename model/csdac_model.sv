@@ -33,6 +33,7 @@ module csdac_model (
     // signed charges in LSB periods, from the dynamic block runs
     real toggle_up [7][2];        // element type (0 thermometer, 1..6 binary bit 0..5), then taps
     real toggle_down [7][2];
+    real toggle_slope [7][2];     // a toggle's extra charge per volt of OUTP less OUTN before it
     real handover [CELLS][TAPS];  // a position changing its cell, by the slot entered
     real kick [TAPS];             // relative gain step of every cell after a slot boundary
 
@@ -45,6 +46,7 @@ module csdac_model (
     logic [16:0] select_state;
     logic [16:0] hold_state;
     real charge [TAPS];
+    real output_volt;
     real gain [TAPS];
     realtime last_edge;
     int  seed;
@@ -74,6 +76,7 @@ module csdac_model (
             for (int n = 0; n < 2; n++) begin
                 toggle_up[e][n] = 0.0;
                 toggle_down[e][n] = 0.0;
+                toggle_slope[e][n] = 0.0;
             end
         for (int n = 0; n < TAPS; n++) begin
             for (int s = 0; s < CELLS; s++)
@@ -92,6 +95,7 @@ module csdac_model (
         select_state = 17'h1_0000;
         hold_state = '0;
         last_edge = 0;
+        output_volt = 0.0;
         IOUT = 0.0;
     end
 
@@ -138,6 +142,8 @@ module csdac_model (
                 toggle_up[index][tap] = value;
             else if (name == "toggle_down")
                 toggle_down[index][tap] = value;
+            else if (name == "toggle_slope")
+                toggle_slope[index][tap] = value;
             else if (name == "handover")
                 handover[index][tap] = value;
             else if (name == "kick")
@@ -235,15 +241,14 @@ module csdac_model (
 
         // switching charge of every element that changes side, this period and the next
         for (int k = 0; k < 15; k++)
-            if (T[k] != thermo_state[k]) begin
-                charge[0] += T[k] ? toggle_up[0][0] : toggle_down[0][0];
-                charge[1] += T[k] ? toggle_up[0][1] : toggle_down[0][1];
-            end
+            if (T[k] != thermo_state[k])
+                for (int n = 0; n < 2; n++)
+                    charge[n] += (T[k] ? toggle_up[0][n] : toggle_down[0][n]) + toggle_slope[0][n] * output_volt;
         for (int b = 0; b < 6; b++)
-            if (B[b] != binary_state[b]) begin
-                charge[0] += B[b] ? toggle_up[b + 1][0] : toggle_down[b + 1][0];
-                charge[1] += B[b] ? toggle_up[b + 1][1] : toggle_down[b + 1][1];
-            end
+            if (B[b] != binary_state[b])
+                for (int n = 0; n < 2; n++)
+                    charge[n] += (B[b] ? toggle_up[b + 1][n] : toggle_down[b + 1][n])
+                                 + toggle_slope[b + 1][n] * output_volt;
 
         // settled output of the served positions into their loads
         sum_p = 0.0;
@@ -277,6 +282,7 @@ module csdac_model (
         dynamic_out = charge[0] + gain[0] * static_out;
 
         IOUT <= static_out + dynamic_out;
+        output_volt = static_out * LSB_AMPERE * LOAD_OHM;
         thermo_state = T;
         binary_state = B;
         select_state = SEL;

@@ -62,6 +62,27 @@ def test_thermometer_switching_charge_on_both_taps_and_both_edges(folder):
     assert np.abs(np.delete(found, [8, 9, 16, 17])).max() < 1e-9
 
 
+def test_toggle_slope_scales_with_the_output_before_the_toggle(folder):
+    # code 0 leaves -1024 LSB, -0.2 V, before the rise; code 192 leaves -640 LSB, -0.125 V, before the fall
+    codes = [0] * 8 + [3 * 64] * 8 + [0] * 8
+    parameters = {("toggle_slope", 0, 0): 0.5, ("toggle_slope", 0, 1): -0.1}
+    found = error(folder, codes, parameters)
+    assert found[8] == pytest.approx(3 * 0.5 * -0.2)
+    assert found[9] == pytest.approx(3 * -0.1 * -0.2)
+    assert found[16] == pytest.approx(3 * 0.5 * -0.125)
+    assert found[17] == pytest.approx(3 * -0.1 * -0.125)
+    assert np.abs(np.delete(found, [8, 9, 16, 17])).max() < 1e-9
+
+
+def test_binary_toggle_slope_acts_on_its_own_bit(folder):
+    parameters = {("toggle_slope", bit + 1, 0): 0.1 * (bit + 1) for bit in range(6)}
+    found = error(folder, [512] * 4 + [512 + 16] * 4, parameters)
+    # code 512 leaves 0 LSB before the rise of bit 4
+    assert np.abs(found).max() < 1e-9
+    found = error(folder, [0] * 4 + [16] * 4, parameters)
+    assert found[4] == pytest.approx(0.5 * -0.2)
+
+
 BINARY_CHARGES = {bit: {"up": (0.11 * (bit + 1), 0.013 * (bit + 1)), "down": (-0.07 * (bit + 1), -0.029 * (bit + 1))}
                   for bit in range(6)}
 
@@ -274,6 +295,53 @@ def test_toggle_charges_come_back_with_their_signs(tmp_path):
         rise = 2 * RISE * ELEMENT_LEVELS[kind]
         np.testing.assert_allclose(up[i], np.add(extras[(kind, 1)], (-rise, 0.0)), atol=1e-6)
         np.testing.assert_allclose(down[i], np.add(extras[(kind, 0)], (rise, 0.0)), atol=1e-6)
+
+
+def slope_record(tmp_path, base, slope):
+    """An elements.txt whose raised-load events carry base + slope * volt before the event on their first sample.
+
+    base and slope map (kind, level) to LSB periods and LSB periods a volt.
+    """
+    lsb_volt = 0.2e-3
+    raised, moves = model.slope_events()
+    pieces = [([0.0], [-1024.0])]
+    for move, offset in zip(moves, (model.RETURN_VOLT, -2 * model.RETURN_VOLT)):
+        at = model.rising(move) + 1e-9
+        pieces.append(([at, at + 0.1e-9], [0.0, offset / lsb_volt]))
+    for kind, level, m, side in [(k, lv, m, 0) for k, lv, m in model.element_events()] + raised:
+        start = model.rising(m) + model.OFFSET
+        step = 2 * ELEMENT_LEVELS[kind] * (1 if level else -1)
+        pieces.append(([start + 1e-9, start + 1.2e-9], [0.0, step]))
+        if side:
+            before = side * model.RETURN_VOLT + (-1024.0 + (0.0 if level else 2 * ELEMENT_LEVELS[kind])) * lsb_volt
+            charge = base[(kind, level)] + slope[(kind, level)] * before
+            pieces.append(bump(start, charge * model.PERIOD))
+    time, output = piecewise(model.rising(raised[-1][2] + model.EVENT_SPACING) + 1e-9, pieces)
+    (tmp_path / "elements").mkdir()
+    wrdata(tmp_path / "elements" / "elements.txt", time, output * lsb_volt)
+    return tmp_path / "elements", lsb_volt
+
+
+def test_toggle_slopes_come_back_with_their_signs(tmp_path):
+    base = {(kind, level): (0.2 + 0.1 * i) * (1 if level else -1)
+            for i, kind in enumerate(model.ELEMENT_KINDS) for level in (1, 0)}
+    slope = {(kind, level): (-0.6 + 0.15 * i) * (1.5 if level else 0.5)
+             for i, kind in enumerate(model.ELEMENT_KINDS) for level in (1, 0)}
+    slopes = model.toggle_slopes(*slope_record(tmp_path, base, slope))
+    for i, kind in enumerate(model.ELEMENT_KINDS):
+        assert slopes[i, 0] == pytest.approx(-0.6 + 0.15 * i, abs=1e-4)
+        assert slopes[i, 1] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_a_missing_raised_load_fails(tmp_path):
+    # with the returns left at ground the events see no output change and give no slope
+    lsb_volt = 0.2e-3
+    events, _ = model.slope_events()
+    time = np.arange(0.0, model.rising(events[-1][2] + model.EVENT_SPACING) + 1e-9, 10e-12)
+    (tmp_path / "elements").mkdir()
+    wrdata(tmp_path / "elements" / "elements.txt", time, np.zeros(time.size))
+    with pytest.raises(spice.SimulationError):
+        model.toggle_slopes(tmp_path / "elements", lsb_volt)
 
 
 def test_an_unsettled_element_fails(tmp_path):
