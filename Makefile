@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL := rtl/refresh_sequencer.sv rtl/thermometer_decoder.sv rtl/csdac_logic.sv
 
-.PHONY: all build rtl deps test sim signoff pending plots boundary stall clean layout layout_png mismatch linearity-check compliance fault-model
+.PHONY: all build rtl deps test sim signoff pending plots boundary stall clean layout layout_png mismatch linearity-check compliance fault-model wrong-models
 
 all: build
 
