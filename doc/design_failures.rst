@@ -138,7 +138,7 @@ Model's third harmonic
 
 In the CI run of commit 1358329 (tt, extracted array) the transistor record's error had its third harmonic at 0.0175 - 0.0475j LSB and the model's at -0.0125 - 0.0209j LSB, 79% of the transistors' own magnitude off, while its second harmonic was 14% off. The goal that summed both harmonics read 49.8% and hid it. Judged on its own, the third harmonic missed the 41% of the new goal model_h3_error_pct.
 
-The model's toggle charges were taken with both loads returned to ground, where the outputs sit within 25 mV of 0 V, and were applied at every output level. An element that changes side moves its switch pair's common node from one output's level to the other's, so its charge depends on the output voltage before the toggle. That term is even in the output and odd in its slope, which leaves a third harmonic in a differential output. The element deck now repeats every toggle with OUTP's load returned to 0.2 V and then with OUTN's, and the model adds to each toggle its slope times the differential output of the clock before. The model bench at tt (extracted array, commit 2 of this change) gave these slopes on the first sample, in LSB periods a volt:
+The model's toggle charges were taken with both loads returned to ground, where the outputs sit within 25 mV of 0 V, and were applied at every output level. An element that changes side moves its switch pair's common node from one output's level to the other's, so its charge depends on the output voltage before the toggle. That term is even in the output and odd in its slope, which leaves a third harmonic in a differential output. The element deck now repeats every toggle with OUTP's load returned to 0.2 V and then with OUTN's, and the model adds to each toggle its slope times the differential output of the clock before. The model bench at tt (extracted array, commit cebf4a6) gave these slopes on the first sample, in LSB periods a volt:
 
 ========================  =======
 Element                   Slope
@@ -157,4 +157,4 @@ The second sample's slopes are under 0.013. The binary slopes scale with the bit
 Handover charge at every boundary
 ---------------------------------
 
-The model applied the charge of the 0-to-1 boundary at every slot boundary. One clock-held deck of the whole analog DAC now steps the select lines through every boundary, 0 to 1 at code 512 and then every boundary round to 0 to 1 at code 1023, eight periods each. The two 0-to-1 boundaries give the VBC kick (-157.5 ppm on the first sample) and every other boundary the charge of each moved position on its own side. At tt (extracted array) the first sample's charge is 0.49 to 0.58 LSB periods a position at the thermometer boundaries, 0.90 at 14 to 15, -0.12 at 15 to 16 (position 15 alone) and -0.75 at 16 to 0 (position 0 alone), where the spare arrives from calibration. A boundary whose two positions sit on opposite sides gets their difference, which this deck cannot separate from their sum, so the model gives both positions of a boundary the same charge. The kick's tail still reads -9 ppm on the eighth sample and is cut there. The long record's refresh spur moved from -84.00 to -84.03 dBc with the new charges and each cell's droop (2.5e-5 LSB a microsecond on the mean, from the refresh deck's 20.28 us window, where the 1 us forced run read zero), and to -83.71 dBc with the toggle slopes.
+The model applied the charge of the 0-to-1 boundary at every slot boundary. One clock-held deck of the whole analog DAC now steps the select lines through every boundary, 0 to 1 at code 512 and then every boundary round to 0 to 1 at code 1023, eight periods each. The two 0-to-1 boundaries give the VBC kick (-157.5 ppm on the first sample) and every other boundary the charge of each moved position on its own side. In the same run the first sample's charge is 0.49 to 0.58 LSB periods a position at the thermometer boundaries, 0.90 at 14 to 15, -0.12 at 15 to 16 (position 15 alone) and -0.75 at 16 to 0 (position 0 alone), where the spare arrives from calibration. A boundary whose two positions sit on opposite sides gets their difference, which this deck cannot separate from their sum, so the model gives both positions of a boundary the same charge. The kick's tail still reads -9 ppm on the eighth sample and is cut there. The long record's refresh spur moved from -84.00 to -84.03 dBc with the new charges and each cell's droop (2.5e-5 LSB a microsecond on the mean, from the refresh deck's 20.28 us window, where the 1 us forced run read zero), and to -83.71 dBc with the toggle slopes.

@@ -597,3 +597,36 @@ def test_agreement_judges_each_model_run_by_every_goal(tmp_path):
     (tmp_path / "short.log").write_text("record_sfdr_dbc = 72.65\n")
     with pytest.raises(ValueError):
         model.agreement(tmp_path / "config.toml", report, {"short": tmp_path / "short.log"})
+
+
+# figures of the CI run of commit 1358329 at tt, transistors then model
+CI_FIGURES = {"spec.record_h2_re": -0.0387, "spec.record_h2_im": 0.0152, "spec.record_h3_re": 0.0175,
+              "spec.record_h3_im": -0.0475, "spec.model_h2_re": -0.0439, "spec.model_h2_im": 0.0128,
+              "spec.model_h3_re": -0.0125, "spec.model_h3_im": -0.0209}
+
+
+def harmonic_goals():
+    _, goals = model.configuration(spice.ROOT / "signoff/csdac.toml")
+    found = {goal["figure"]: goal for goal in goals if goal["figure"] in ("model_h2_error_pct", "model_h3_error_pct")}
+    assert sorted(found) == ["model_h2_error_pct", "model_h3_error_pct"]
+    return found
+
+
+def test_each_harmonic_goal_judges_its_own_harmonic():
+    goals = harmonic_goals()
+    assert goals["model_h2_error_pct"]["max"] == 41 and goals["model_h3_error_pct"]["max"] == 41
+    assert model.formula_value(goals["model_h2_error_pct"]["value"], CI_FIGURES) == pytest.approx(13.77, abs=0.01)
+    assert model.formula_value(goals["model_h3_error_pct"]["value"], CI_FIGURES) == pytest.approx(79.20, abs=0.01)
+
+
+def test_a_small_harmonic_is_judged_against_the_floor():
+    goals = harmonic_goals()
+    for order in (2, 3):
+        figures = {**CI_FIGURES, f"spec.record_h{order}_re": 0.004, f"spec.record_h{order}_im": -0.003,
+                   f"spec.model_h{order}_re": 0.004, f"spec.model_h{order}_im": -0.003 + 0.0081}
+        assert model.formula_value(goals[f"model_h{order}_error_pct"]["value"], figures) == pytest.approx(50.0)
+        figures[f"spec.record_h{order}_re"] = 0.0
+        figures[f"spec.record_h{order}_im"] = 0.03
+        figures[f"spec.model_h{order}_re"] = -0.006
+        figures[f"spec.model_h{order}_im"] = 0.03
+        assert model.formula_value(goals[f"model_h{order}_error_pct"]["value"], figures) == pytest.approx(20.0)
