@@ -138,7 +138,7 @@ Model's third harmonic
 
 In the CI run of commit 1358329 (tt, extracted array) the transistor record's error had its third harmonic at 0.0175 - 0.0475j LSB and the model's at -0.0125 - 0.0209j LSB, 79% of the transistors' own magnitude off, while its second harmonic was 14% off. The goal that summed both harmonics read 49.8% and hid it. Judged on its own, the third harmonic missed the 41% of the new goal model_h3_error_pct.
 
-The model's toggle charges were taken with both loads returned to ground, where the outputs sit within 25 mV of 0 V, and were applied at every output level. An element that changes side moves its switch pair's common node from one output's level to the other's, so its charge depends on the output voltage before the toggle. That term is even in the output and odd in its slope, which leaves a third harmonic in a differential output. The element deck now repeats every toggle with OUTP's load returned to 0.2 V and then with OUTN's, and the model adds to each toggle its slope times the differential output of the clock before. The model bench at tt (extracted array, commit cebf4a6) gave these slopes on the first sample, in LSB periods a volt:
+The model's toggle charges were taken with both loads returned to ground, where the outputs sit within 25 mV of 0 V, and were applied at every output level. An element that changes side moves its switch pair's common node from one output's level to the other's, so its charge depends on the output voltage before the toggle. Both directions then carry the same sign times the output, and the number of toggles a sample follows the magnitude of the output's slope, so the error is odd in the output and leaves a third harmonic. The element deck now repeats every toggle with OUTP's load returned to 0.2 V and then with OUTN's, and the model adds to each toggle its slope times the differential output of the clock before. The model bench at tt (extracted array, commit cebf4a6) gave these slopes on the first sample, in LSB periods a volt:
 
 ========================  =======
 Element                   Slope
