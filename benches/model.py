@@ -27,7 +27,6 @@ PERIOD = dynamic.PERIOD
 OFFSET = dynamic.OFFSET
 LOAD_OHM = 50.0
 REFRESH_CLOCKS = 17 * 256
-TAPS = 16
 TOGGLE_TAPS = 2
 
 # element data path run; the loads then return to RETURN_VOLT on one side and to ground on the
@@ -41,6 +40,7 @@ RETURN_VOLT = 0.2
 # is at mid-scale, where the output is near zero and the kick adds nothing; the code then goes to full
 # scale and the select lines step from slot 1 round to slot 1 again.
 HANDOVER_STEPS = [(1, 512)] + [(slot % 17, 1023) for slot in range(2, 19)]
+# at most the model's 16 taps
 HANDOVER_SPAN = 8
 CODE_SETTLE = 6
 PRE_ROLL = 0.2e-6
