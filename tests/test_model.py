@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import dynamic, model
-from csdac import spice
+from csdac import measure, spice
 
 LATENCY = 2
 BOUNDARY = 256
@@ -62,6 +62,27 @@ def test_thermometer_switching_charge_on_both_taps_and_both_edges(folder):
     assert np.abs(np.delete(found, [8, 9, 16, 17])).max() < 1e-9
 
 
+def test_toggle_slope_scales_with_the_output_before_the_toggle(folder):
+    # code 0 leaves -1024 LSB, -0.2 V, before the rise; code 192 leaves -640 LSB, -0.125 V, before the fall
+    codes = [0] * 8 + [3 * 64] * 8 + [0] * 8
+    parameters = {("toggle_slope", 0, 0): 0.5, ("toggle_slope", 0, 1): -0.1}
+    found = error(folder, codes, parameters)
+    assert found[8] == pytest.approx(3 * 0.5 * -0.2)
+    assert found[9] == pytest.approx(3 * -0.1 * -0.2)
+    assert found[16] == pytest.approx(3 * 0.5 * -0.125)
+    assert found[17] == pytest.approx(3 * -0.1 * -0.125)
+    assert np.abs(np.delete(found, [8, 9, 16, 17])).max() < 1e-9
+
+
+def test_binary_toggle_slope_acts_on_its_own_bit(folder):
+    parameters = {("toggle_slope", bit + 1, 0): 0.1 * (bit + 1) for bit in range(6)}
+    found = error(folder, [512] * 4 + [512 + 16] * 4, parameters)
+    # code 512 leaves 0 LSB before the rise of bit 4
+    assert np.abs(found).max() < 1e-9
+    found = error(folder, [0] * 4 + [16] * 4, parameters)
+    assert found[4] == pytest.approx(0.5 * -0.2)
+
+
 BINARY_CHARGES = {bit: {"up": (0.11 * (bit + 1), 0.013 * (bit + 1)), "down": (-0.07 * (bit + 1), -0.029 * (bit + 1))}
                   for bit in range(6)}
 
@@ -88,21 +109,38 @@ def test_binary_switching_charge_on_both_taps_and_both_edges_of_its_own_bit(fold
 @pytest.mark.parametrize("code, sign", [(1023, 1.0), (64 * 2 + 5, 1.0), (5, -1.0)])
 def test_position_handover_lands_on_the_side_of_each_moved_position(folder, code, sign):
     # slot 0 to 1 moves positions 0 and 1
-    found = held_error(folder, code, BOUNDARY + 8, {("handover", 0, 0): 0.25, ("handover", 0, 1): 0.05})
+    found = held_error(folder, code, BOUNDARY + 8, {("handover", 1, 0): 0.25, ("handover", 1, 1): 0.05})
     assert found[BOUNDARY] == pytest.approx(2 * 0.25 * sign)
     assert found[BOUNDARY + 1] == pytest.approx(2 * 0.05 * sign)
     assert np.abs(np.delete(found[LATENCY:], [BOUNDARY - LATENCY, BOUNDARY + 1 - LATENCY])).max() < 1e-9
 
 
+def test_position_handover_on_opposite_sides_cancels(folder):
+    # at code 64 position 0 is on OUTP and position 1 on OUTN
+    found = held_error(folder, 64, BOUNDARY + 4, {("handover", 1, 0): 0.25})
+    assert np.abs(found[LATENCY:]).max() < 1e-9
+
+
+def test_every_boundary_takes_the_charge_of_the_slot_it_enters(folder):
+    charges = {("handover", slot, 0): 0.01 * (slot + 1) * (-1) ** slot for slot in range(17)}
+    clocks = 18 * BOUNDARY + 4
+    found = held_error(folder, 1023, clocks, charges)
+    splitter = 62 / 64
+    for boundary in range(1, 18):
+        entered = boundary % 17
+        weight = {0: 1.0, 15: 1.0 + splitter, 16: splitter}.get(entered, 2.0)
+        assert found[boundary * BOUNDARY] == pytest.approx(charges[("handover", entered, 0)] * weight, abs=1e-5)
+        assert abs(found[boundary * BOUNDARY + 1]) < 1e-5
+
+
 @pytest.mark.parametrize("code, share", [(3 * 64 + 0b101101, (45 - 18 - 1) / 64), (0, -1.0), (63, 62 / 64)])
 def test_splitter_handover_follows_the_binary_code(folder, code, share):
-    # slot 14 to 15 and slot 15 to 16 each move position 15, the splitter's input
-    parameters = {("handover_splitter", 0, 0): 0.3, ("handover_splitter", 0, 1): -0.1}
+    # slot 15 to 16 moves position 15, the splitter's input, alone
+    parameters = {("handover", 16, 0): 0.3, ("handover", 16, 1): -0.1}
     found = held_error(folder, code, 16 * BOUNDARY + 4, parameters)
-    for boundary in (15 * BOUNDARY, 16 * BOUNDARY):
-        assert found[boundary] == pytest.approx(0.3 * share)
-        assert found[boundary + 1] == pytest.approx(-0.1 * share)
-    assert np.abs(found[LATENCY:15 * BOUNDARY]).max() < 1e-9
+    assert found[16 * BOUNDARY] == pytest.approx(0.3 * share)
+    assert found[16 * BOUNDARY + 1] == pytest.approx(-0.1 * share)
+    assert np.abs(found[LATENCY:16 * BOUNDARY]).max() < 1e-9
 
 
 def test_kick_is_a_gain_step_after_the_boundary(folder):
@@ -259,6 +297,53 @@ def test_toggle_charges_come_back_with_their_signs(tmp_path):
         np.testing.assert_allclose(down[i], np.add(extras[(kind, 0)], (rise, 0.0)), atol=1e-6)
 
 
+def slope_record(tmp_path, base, slope):
+    """An elements.txt whose raised-load events carry base + slope * volt before the event on their first sample.
+
+    base and slope map (kind, level) to LSB periods and LSB periods a volt.
+    """
+    lsb_volt = 0.2e-3
+    raised, moves = model.slope_events()
+    pieces = [([0.0], [-1024.0])]
+    for move, offset in zip(moves, (model.RETURN_VOLT, -2 * model.RETURN_VOLT)):
+        at = model.rising(move) + 1e-9
+        pieces.append(([at, at + 0.1e-9], [0.0, offset / lsb_volt]))
+    for kind, level, m, side in [(k, lv, m, 0) for k, lv, m in model.element_events()] + raised:
+        start = model.rising(m) + model.OFFSET
+        step = 2 * ELEMENT_LEVELS[kind] * (1 if level else -1)
+        pieces.append(([start + 1e-9, start + 1.2e-9], [0.0, step]))
+        if side:
+            before = side * model.RETURN_VOLT + (-1024.0 + (0.0 if level else 2 * ELEMENT_LEVELS[kind])) * lsb_volt
+            charge = base[(kind, level)] + slope[(kind, level)] * before
+            pieces.append(bump(start, charge * model.PERIOD))
+    time, output = piecewise(model.rising(raised[-1][2] + model.EVENT_SPACING) + 1e-9, pieces)
+    (tmp_path / "elements").mkdir()
+    wrdata(tmp_path / "elements" / "elements.txt", time, output * lsb_volt)
+    return tmp_path / "elements", lsb_volt
+
+
+def test_toggle_slopes_come_back_with_their_signs(tmp_path):
+    base = {(kind, level): (0.2 + 0.1 * i) * (1 if level else -1)
+            for i, kind in enumerate(model.ELEMENT_KINDS) for level in (1, 0)}
+    slope = {(kind, level): (-0.6 + 0.15 * i) * (1.5 if level else 0.5)
+             for i, kind in enumerate(model.ELEMENT_KINDS) for level in (1, 0)}
+    slopes = model.toggle_slopes(*slope_record(tmp_path, base, slope))
+    for i, kind in enumerate(model.ELEMENT_KINDS):
+        assert slopes[i, 0] == pytest.approx(-0.6 + 0.15 * i, abs=1e-4)
+        assert slopes[i, 1] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_a_missing_raised_load_fails(tmp_path):
+    # with the returns left at ground the events see no output change and give no slope
+    lsb_volt = 0.2e-3
+    events, _ = model.slope_events()
+    time = np.arange(0.0, model.rising(events[-1][2] + model.EVENT_SPACING) + 1e-9, 10e-12)
+    (tmp_path / "elements").mkdir()
+    wrdata(tmp_path / "elements" / "elements.txt", time, np.zeros(time.size))
+    with pytest.raises(spice.SimulationError):
+        model.toggle_slopes(tmp_path / "elements", lsb_volt)
+
+
 def test_an_unsettled_element_fails(tmp_path):
     extras = {(kind, level): (0.0, 0.0) for kind in model.ELEMENT_KINDS for level in (1, 0)}
     with pytest.raises(spice.SimulationError):
@@ -270,50 +355,99 @@ def test_a_missing_element_record_fails(tmp_path):
         model.toggle_charges(tmp_path, 0.2e-3)
 
 
-def boundary_record(tmp_path, errors, drift=0.0, level=100.0):
+def handover_record(tmp_path, errors, levels, drift=0.0):
+    """A handover.txt with each boundary's transient on its first samples and a level for each code."""
     lsb_volt = 0.2e-3
     first = model.PRE_ROLL + 21e-9
-    stop = model.rising(model.TAPS + 2, first)
-    pieces = [([0.0, stop], [level - drift * first / model.PERIOD, level + drift * (stop - first) / model.PERIOD])]
-    for tap, value in enumerate(errors):
-        pieces.append(bump(model.rising(tap, first) + model.OFFSET, value * model.PERIOD))
+    edges, change = model.handover_edges()
+    stop = model.rising(edges[-1] + model.HANDOVER_SPAN, first) + 1e-9
+    pieces = [([0.0, stop], [levels[0], levels[0] + drift * stop / model.PERIOD])]
+    if change is not None:
+        at = model.rising(change, first) + 1e-9
+        pieces.append(([at, at + 0.2e-9], [0.0, levels[-1] - levels[0]]))
+    for edge, row in zip(edges, errors):
+        for tap, value in enumerate(row):
+            if value:
+                pieces.append(bump(model.rising(edge + tap, first) + model.OFFSET, value * model.PERIOD))
     time, output = piecewise(stop, pieces)
-    (tmp_path / "boundary").mkdir()
-    wrdata(tmp_path / "boundary" / "boundary.txt", time, output * lsb_volt)
-    return tmp_path / "boundary", lsb_volt
+    (tmp_path / "handover").mkdir()
+    wrdata(tmp_path / "handover" / "handover.txt", time, output * lsb_volt)
+    return tmp_path / "handover", lsb_volt
 
 
-def test_boundary_error_reads_each_tap_with_its_sign(tmp_path):
-    errors = np.linspace(0.6, -0.3, model.TAPS)
-    found, level = model.boundary_error(*boundary_record(tmp_path, errors))
-    np.testing.assert_allclose(found, errors, atol=1e-6)
-    assert level == pytest.approx(100.0)
+def transients(scale=1.0):
+    """A distinct transient for each boundary, over the taps that end before the next baseline."""
+    rows = np.zeros((len(model.HANDOVER_STEPS), model.HANDOVER_SPAN))
+    for i in range(rows.shape[0]):
+        rows[i, :model.HANDOVER_SPAN - model.BASELINE] = scale * (0.05 * (i + 1) - 0.4) * 0.5 ** np.arange(
+            model.HANDOVER_SPAN - model.BASELINE)
+    return rows
 
 
-def test_a_drifting_boundary_run_fails(tmp_path):
+def test_handover_errors_read_each_boundary_with_its_sign(tmp_path):
+    rows = transients()
+    levels = [0.4] + [1022.0] * (len(rows) - 1)
+    errors, found_levels = model.handover_errors(*handover_record(tmp_path, rows, levels))
+    np.testing.assert_allclose(errors, rows, atol=1e-6)
+    np.testing.assert_allclose(found_levels, levels, atol=1e-6)
+
+
+def test_a_drifting_handover_run_fails(tmp_path):
+    rows = transients(0.0)
+    levels = [0.4] + [1022.0] * (len(rows) - 1)
     with pytest.raises(spice.SimulationError):
-        model.boundary_error(*boundary_record(tmp_path, np.zeros(model.TAPS), drift=0.01))
+        model.handover_errors(*handover_record(tmp_path, rows, levels, drift=0.03))
 
 
-def test_boundary_parameters_split_handover_and_kick():
-    taps = np.arange(model.TAPS)
-    handover = 0.4 * 0.5 ** taps
-    kick = -1e-4 * 0.7 ** taps
-    splitter = 0.3 * (-0.5) ** taps
-    errors = {"thermometer": (2 * handover + kick * 0.5, 0.5),
-              "thermometer_full": (2 * handover + kick * 1022.0, 1022.0),
-              "splitter": (splitter, 0.5)}
-    parameters = model.boundary_parameters(errors)
+def test_handover_steps_cover_every_boundary_once_and_the_first_twice():
+    entered = [slot for slot, _ in model.HANDOVER_STEPS]
+    assert sorted(entered) == sorted(list(range(17)) + [1])
+    assert entered[0] == entered[-1] == 1
+    assert all((later - earlier) % 17 == 1 for earlier, later in zip(entered, entered[1:]))
+    edges, change = model.handover_edges()
+    assert np.all(np.diff(edges) >= model.HANDOVER_SPAN)
+    assert edges[0] + model.HANDOVER_SPAN <= change < edges[1] - model.BASELINE
+
+
+def test_handover_parameters_split_positions_and_kick():
+    shares, dump = [(1 << b) / 64 * (1 + 0.01 * b) for b in range(6)], 0.9 / 64
+    splitter = sum(shares) - dump
+    taps = np.arange(model.HANDOVER_SPAN)
+    kick = -1.5e-4 * 0.6 ** taps
+    charge = {slot: (0.02 * slot - 0.15) * 0.5 ** taps for slot in range(17)}
+    levels = np.array([0.4] + [1022.0] * (len(model.HANDOVER_STEPS) - 1))
+    errors = []
+    for (entered, code), level in zip(model.HANDOVER_STEPS, levels):
+        weight = {0: 1.0, 15: 1.0 + splitter, 16: splitter}.get(entered, 2.0)
+        errors.append(charge[entered] * weight + kick * level)
+    parameters = model.handover_parameters(errors, levels, shares, dump)
     for tap in taps:
-        assert parameters[("handover", 0, tap)] == pytest.approx(handover[tap], abs=1e-9)
         assert parameters[("kick", 0, tap)] == pytest.approx(kick[tap], rel=1e-9)
-        assert parameters[("handover_splitter", 0, tap)] == pytest.approx(-splitter[tap])
+        for slot in range(17):
+            assert parameters[("handover", slot, tap)] == pytest.approx(charge[slot][tap], abs=1e-12)
 
 
-def test_boundary_parameters_need_two_levels():
-    errors = {name: (np.zeros(model.TAPS), 0.5) for name in ("thermometer", "thermometer_full", "splitter")}
+def test_handover_parameters_refuse_a_bad_run():
+    count = len(model.HANDOVER_STEPS)
+    good = np.zeros((count, model.HANDOVER_SPAN))
     with pytest.raises(ValueError):
-        model.boundary_parameters(errors)
+        model.handover_parameters(good[:-1], np.full(count - 1, 1022.0), [1 / 64] * 6, 1 / 64)
+    with pytest.raises(ValueError):
+        model.handover_parameters(good, np.full(count, 1022.0), [1 / 64] * 6, 1 / 64)
+    bad = good.copy()
+    bad[3, 2] = np.nan
+    with pytest.raises(ValueError):
+        model.handover_parameters(bad, np.array([0.4] + [1022.0] * (count - 1)), [1 / 64] * 6, 1 / 64)
+
+
+def test_position_weight_follows_the_code():
+    shares, dump = [(1 << b) / 64 for b in range(6)], 1 / 64
+    assert model.position_weight(3, 4 * 64, shares, dump) == 1.0
+    assert model.position_weight(4, 4 * 64, shares, dump) == -1.0
+    assert model.position_weight(15, 5, shares, dump) == pytest.approx((5 - 58 - 1) / 64)
+    assert model.moved_positions(0) == [0]
+    assert model.moved_positions(16) == [15]
+    assert model.moved_positions(7) == [6, 7]
 
 
 def test_binary_parameters_give_shares_conductances_and_dump():
@@ -341,23 +475,17 @@ def test_binary_parameters_refuse_a_bad_table(table, outp):
 
 
 def test_droop_parameters_per_cell():
-    unit = 250e-6 / 64
-    first = np.full(21, 1e-4)
-    second = first.copy()
-    second[3] += 2 * unit * 1e-3
-    second[15:] -= np.array([1, 2, 4, 8, 16, 32]) / 63 * unit * 1e-3
-    parameters = model.droop_parameters(first, second, 1e-6, unit)
-    assert parameters[("droop_per_us", 3, 0)] == pytest.approx(2e-3)
-    assert parameters[("droop_per_us", 15, 0)] == pytest.approx(-1e-3 * 64 / 63)
-    assert parameters[("droop_per_us", 0, 0)] == 0.0
-    assert parameters[("droop_per_us", 16, 0)] == pytest.approx((2e-3 - 1e-3 * 64 / 63) / 16)
+    drift = {cell: 1e-4 * (cell + 1) * (-1) ** cell for cell in model.DROOP_CELLS}
+    parameters = model.droop_parameters(drift)
+    mean = np.mean(list(drift.values()))
+    for cell in range(17):
+        expected = drift.get(cell, mean)
+        assert parameters[("droop_per_us", cell, 0)] == pytest.approx(expected, rel=1e-12)
+    assert parameters[("droop_per_us", 9, 0)] == pytest.approx(-1e-3)
     with pytest.raises(ValueError):
-        model.droop_parameters(first[:20], second[:20], 1e-6, unit)
-
-
-def test_record_boundary_sample_is_the_dynamic_bench_s():
-    # the dynamic bench averages code clock c from rising edge c + LATENCY, and SEL moves on edge BOUNDARY
-    assert model.BOUNDARY_SAMPLE + dynamic.LEAD_IN + dynamic.LATENCY == dynamic.BOUNDARY
+        model.droop_parameters({cell: 0.0 for cell in model.DROOP_CELLS[1:]})
+    with pytest.raises(ValueError):
+        model.droop_parameters({**drift, 4: float("nan")})
 
 
 def test_refresh_spur_reads_an_injected_sideband():
@@ -469,3 +597,36 @@ def test_agreement_judges_each_model_run_by_every_goal(tmp_path):
     (tmp_path / "short.log").write_text("record_sfdr_dbc = 72.65\n")
     with pytest.raises(ValueError):
         model.agreement(tmp_path / "config.toml", report, {"short": tmp_path / "short.log"})
+
+
+# figures of the CI run of commit 1358329 at tt, transistors then model
+CI_FIGURES = {"spec.record_h2_re": -0.0387, "spec.record_h2_im": 0.0152, "spec.record_h3_re": 0.0175,
+              "spec.record_h3_im": -0.0475, "spec.model_h2_re": -0.0439, "spec.model_h2_im": 0.0128,
+              "spec.model_h3_re": -0.0125, "spec.model_h3_im": -0.0209}
+
+
+def harmonic_goals():
+    _, goals = model.configuration(spice.ROOT / "signoff/csdac.toml")
+    found = {goal["figure"]: goal for goal in goals if goal["figure"] in ("model_h2_error_pct", "model_h3_error_pct")}
+    assert sorted(found) == ["model_h2_error_pct", "model_h3_error_pct"]
+    return found
+
+
+def test_each_harmonic_goal_judges_its_own_harmonic():
+    goals = harmonic_goals()
+    assert goals["model_h2_error_pct"]["max"] == 41 and goals["model_h3_error_pct"]["max"] == 41
+    assert model.formula_value(goals["model_h2_error_pct"]["value"], CI_FIGURES) == pytest.approx(13.77, abs=0.01)
+    assert model.formula_value(goals["model_h3_error_pct"]["value"], CI_FIGURES) == pytest.approx(79.20, abs=0.01)
+
+
+def test_a_small_harmonic_is_judged_against_the_floor():
+    goals = harmonic_goals()
+    for order in (2, 3):
+        figures = {**CI_FIGURES, f"spec.record_h{order}_re": 0.004, f"spec.record_h{order}_im": -0.003,
+                   f"spec.model_h{order}_re": 0.004, f"spec.model_h{order}_im": -0.003 + 0.0081}
+        assert model.formula_value(goals[f"model_h{order}_error_pct"]["value"], figures) == pytest.approx(50.0)
+        figures[f"spec.record_h{order}_re"] = 0.0
+        figures[f"spec.record_h{order}_im"] = 0.03
+        figures[f"spec.model_h{order}_re"] = -0.006
+        figures[f"spec.model_h{order}_im"] = 0.03
+        assert model.formula_value(goals[f"model_h{order}_error_pct"]["value"], figures) == pytest.approx(20.0)
