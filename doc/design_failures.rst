@@ -132,3 +132,12 @@ Droop below the printed resolution
 ----------------------------------
 
 The linearity and model benches take each cell's droop from the change of its current over 1 us with the hold nodes floating. ``meas`` prints seven digits, so a change below 2.5e-11 A (6.4e-6 LSB) of a 250 uA cell read as zero, and the droop term vanished at 27 C and was coarse at 105 C. The deck now prints the difference itself with ten digits. At 27 C it is still exactly zero, because the hold nodes do not move within the simulator's tolerance in 1 us.
+
+Second planted circuit fault
+----------------------------
+
+The second circuit fault was first aimed at clamp_stability, the cheapest row. The clamp loop has so much margin that no single believable slip in ``clamp_ota`` took it under 60 degrees (stability bench at tt on the schematic blocks, each trial a copy, none kept): the tail source at m = 20 in place of 2 raised the crossover from 23 to 77 MHz and left 83.9 degrees, the mirror loads at l = 20 um gave 68.7 degrees, and the compensation capacitor on the mirror node in place of OUT gave 67.2 degrees. With the OTA's inputs swapped at its instance in ``reference_sink`` the loop has positive feedback, and the bench read -95.4 degrees from the first trim point only, because its ``meas`` lines failed at the other two.
+
+The fault kept (``tests/faults/circuit_clamp_input.patch``) draws the clamp OTA's inverting input device 2 um wide in place of 20 um. At tt the OTA's output then settles at 0.25 V where the sink's cascode gate needs 1.33 V, the sink's drain falls to VSS and the sink carries 0.7 nA. The refresh bench reads a residual of 103.5, 103.0 and 104.7 LSB and a start-up error of 113.9, 96.4 and 110.7 LSB at tt, ss_cold and ff_hot (against 0.0009, 0.0003 and 0.0023 LSB and 0.0033, 0.0051 and 0.0078 LSB clean), so the residual row catches it. A width of 10 um leaves the drain 90 mV under VREFD and the sink 7.5 uA short at tt, and 5 um leaves it 209 mV under.
+
+Run on the stability bench, the same fault prints ``clamp_pm_deg = 1000``: with no loop gain left the crossover ``meas`` fails, and the bench keeps its starting value, so the clamp_stability row reads as met. The stability bench should fail a run in which a loop has no crossover.
