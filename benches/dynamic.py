@@ -3,10 +3,11 @@
 The 272-clock record (16 lead-in clocks, then 256 samples, with the slot boundary at clock 256) runs
 as segments of 32 samples side by side, one ngspice run each on its own thread. A segment starts the
 synthesised logic at its own clock of slot 0 (every flip-flop's initial state), holds the clock for
-PRE_ROLL so that the bias nodes settle, and replays LEAD codes before its first sample. The typical corner runs all eight
-segments, whose boundary is the swap of the spare from position 0 to 1 with its VBC kick. The other
-corners, which judge only the code error, run the last segment in slot 15, so their boundary is the
-worst handover, where cell 15 takes the splitter's input back from the spare.
+PRE_ROLL so that the bias nodes settle, runs PRE_CLOCKS clocks at code 0 and replays LEAD codes
+before its first sample. The typical corner runs all eight segments, whose boundary is the swap of
+the spare from position 0 to 1 with its VBC kick. The other corners, which judge only the code
+error, run the last segment in slot 15, so their boundary is the worst handover, where cell 15
+takes the splitter's input back from the spare.
 """
 
 import sys
@@ -17,7 +18,9 @@ from csdac import logic_netlist, measure, spice, static
 
 PERIOD = 5e-9
 PRE_ROLL = 0.2e-6
-FIRST_EDGE = PRE_ROLL + 21e-9
+PRE_CLOCKS = 1
+FIRST_EDGE = PRE_ROLL + 3.5e-9 + (PRE_CLOCKS + 0.5) * PERIOD
+CLOCK_EDGE = 50e-12
 MAX_STEP = 1e-9
 LEAD_IN = 16
 SAMPLES = 256
@@ -71,26 +74,37 @@ def sequencer_count(clock):
     """Slot 0 clock of the sequencer before the first clock edge of a segment.
 
     The whole record releases reset two clocks before clock 0, which makes slot 0 start on the
-    rising edge of clock 0, and a segment's clock runs three periods before its first clock.
+    rising edge of clock 0, and a segment's clock runs PRE_CLOCKS periods before its first clock.
     """
-    return clock - 4
+    return clock - PRE_CLOCKS - 1
+
+
+def clock_delay():
+    """The clock source's first falling edge, as the deck prints it.
+
+    The deck prints it to 10 ps, and the data edges are placed from the printed value, so that they
+    land on the clock source's own breakpoints.
+    """
+    return float(f"{FIRST_EDGE - (PRE_CLOCKS + 0.5) * PERIOD - CLOCK_EDGE / 2:.4e}")
 
 
 def data_sources(start, clocks, vddd, stop):
-    """PWL sources for D, changing 0.5 ns after each rising edge so they are steady at the falling one."""
+    """PWL sources for D, switching with the clock source's rising edges and sampled on the falling ones.
+
+    Each edge starts and ends on the clock source's own corners, so the data adds no breakpoints.
+    """
     lines = []
-    edge = 100e-12
     for bit in range(10):
         points = [(0.0, 0.0)]
         level = 0.0
         for n in range(clocks):
             new = vddd if (code_at(start + n) >> bit) & 1 else 0.0
-            if new != level:
-                begin = rising(n) + 0.5e-9
-                points += [(begin, level), (begin + edge, new)]
+            begin = clock_delay() + (n + PRE_CLOCKS + 0.5) * PERIOD
+            if new != level and begin + CLOCK_EDGE < stop:
+                points += [(begin, level), (begin + CLOCK_EDGE, new)]
                 level = new
         points.append((stop, level))
-        text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+        text = " ".join(f"{t:.9e} {v:g}" for t, v in points)
         lines.append(f"vd{bit} D{bit} 0 pwl({text})")
     return lines
 
@@ -124,8 +138,8 @@ def deck(env, holds, calb, segment, stop, slot=0):
     start = first_clock(segment)
     count = sequencer_count(start)
     lines = [
-        f"vclk CLKS 0 pulse({{vddd}} 0 {FIRST_EDGE - 3.5 * PERIOD - 25e-12:.4e} 50p 50p "
-        f"{PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
+        f"vclk CLKS 0 pulse({{vddd}} 0 {clock_delay():.4e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+        f"{PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})",
         "rclk CLKS CLKR 50",
         "vrst RST_N 0 {vddd}",
         "xlogic VDDD 0 CLKL RST_N " + " ".join(f"D{b}" for b in range(9, -1, -1)) + " "
@@ -185,7 +199,8 @@ def main():
 
     segments = list(SEGMENTS.get(env.corner, SHORT_RECORD))
     slot = 0 if env.corner in SEGMENTS else SHORT_SLOT
-    stop = rising(LEAD + SEGMENT + LATENCY + 1) + 1e-9
+    # the last sample's window ends OFFSET after the last edge, and the run stops just after it
+    stop = rising(LEAD + SEGMENT + LATENCY) + OFFSET + 0.2e-9
     jobs = [(env.folder / f"segment{k}", "record", deck(env, holds, calb[static.SPARE], k, stop, slot))
             for k in segments]
     logs = spice.run_parallel(jobs + [(env.folder / "margins", "margins", margins_deck(env))])

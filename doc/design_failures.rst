@@ -141,3 +141,12 @@ The second circuit fault was first aimed at clamp_stability, the cheapest row. T
 The fault kept (``tests/faults/circuit_clamp_input.patch``) draws the clamp OTA's inverting input device 2 um wide in place of 20 um. At tt the OTA's output then settles at 0.25 V where the sink's cascode gate needs 1.33 V, the sink's drain falls to VSS and the sink carries 0.7 nA. The refresh bench reads a residual of 103.5, 103.0 and 104.7 LSB and a start-up error of 113.9, 96.4 and 110.7 LSB at tt, ss_cold and ff_hot (against 0.0009, 0.0003 and 0.0023 LSB and 0.0033, 0.0051 and 0.0078 LSB clean), so the residual row catches it. A width of 10 um leaves the drain 90 mV under VREFD and the sink 7.5 uA short at tt, and 5 um leaves it 209 mV under.
 
 Run on the stability bench, the same fault prints ``clamp_pm_deg = 1000``: with no loop gain left the crossover ``meas`` fails, and the bench keeps its starting value, so the clamp_stability row reads as met. The stability bench should fail a run in which a loop has no crossover.
+
+Time points of a record segment
+-------------------------------
+
+Segment 7 of the record at tt, run alone on two cores outside CI (commit 74397b0, extracted array), accepted 7,619 time points and rejected 2,593 in 35,139 Newton iterations and 206 s of CPU, 185 s of it device evaluation. Its deck holds 1,867 MOS devices: 816 in the 17 ``cell_control`` instances, 294 in the latches, 220 in the 55 kit buffers behind the logic's output bridge, 210 in the drivers, 134 in the extracted array, 88 in the switch pairs, 64 in ``lsb_splitter``, 31 in ``bias`` and ``refresh_loop``, 6 in ``clock_buffer`` and 4 in the clock input buffer. The logic adds 80 XSPICE flip-flops, 120 gates and the two bridges. The operating point and the pre-roll took 5.3 s, and the three clocks at code 0, the two lead codes and the two latency clocks another 35.6 s, so start-up was 20% of the CPU. The 5.7 ns simulated after the last sample's window held 3% of the points.
+
+A clock period took about 182 points, and 130 with the code held at 0, so most of them follow the clock edges themselves. For about 600 ps after each edge the step stays between 5 and 8 ps, held there by the truncation error of the latches, drivers and switch pairs, and about one step in four is rejected. None of the rejections is a Newton failure, because ``itl4 = 40`` left every count the same (a deck cut at 261 ns), and ``maxord = 3`` changed nothing either. The breakpoints cost less: about five a period (the clock source's corners, the data edges 0.5 ns after the rising edge and the start of the T and B ramps), each followed by about four points while the step grows back. The logic's 1 ps gate delays add no time points, because T, B, SEL and HOLD come straight from flip-flops, so every bridge input moves at one time an edge, and the gates' own events are solved in the event queue between the analog points. The slot boundary adds about 100 points to its period and the closing of a hold switch about 45.
+
+The deck now stops 0.2 ns after the last sample's window, its data edges take the clock source's own rising edge (start and end), so they add no breakpoints and are still sampled 2.5 ns later, and one clock at code 0 runs before the lead instead of three. The differential output at code 0 held -199.9033 mV at the end of each of the three clocks (tt), so nothing settled in the two that were dropped. The same segment then accepted 6,976 points and rejected 2,498 in 32,815 iterations (8.4% fewer accepted points and 6.6% fewer iterations), and took 267 s of CPU against 289 s for the old deck run beside it. The CPU time of one deck moves by up to 40% with the load that other runs put on the machine, so the iteration count is the figure to compare. At ff_hot the short record went from 7,305 to 6,641 accepted points. Its figures moved in the last printed digit: code_error_lsb 0.1968 to 0.1976 and vbc_after_sample_mv 2.063 to 2.064, with power_mw 19.14, vbc_kick_mv 2.264 and lsb_ua 3.9046 unchanged (``signoff sim`` before and after). The data edges alone, which change only the time points, moved code_error_lsb to 0.1965, so the fourth decimal is at the level of the simulator's own tolerance.

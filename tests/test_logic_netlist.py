@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.dynamic import sequencer_count
+from benches.dynamic import PRE_CLOCKS, sequencer_count
 from csdac import logic_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,9 +43,11 @@ def xspice(folder, state, delta, clocks, reset):
     gates = folder / "gates.sp"
     logic_netlist.write(JSON, gates, state)
     stop = 21e-9 + 5e-9 * clocks
+    # a restarted netlist gets the record segment's clock, held high until PRE_CLOCKS clocks before clock 0
+    fall = 3.5e-9 if reset else 21e-9 - (PRE_CLOCKS + 0.5) * 5e-9
     lines = [
         "csdac logic netlist against the rtl",
-        f"vclk clk 0 pulse({VDDD} 0 3.5n 10p 10p 2.49n 5n)",
+        f"vclk clk 0 pulse({VDDD} 0 {fall:.4e} 10p 10p 2.49n 5n)",
         f"vrst rst 0 pwl(0 0 11.1n 0 11.11n {VDDD})" if reset else f"vrst rst 0 dc {VDDD}",
     ]
     for bit in range(10):
