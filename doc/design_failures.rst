@@ -149,4 +149,4 @@ Segment 7 of the record at tt, run alone on two cores outside CI (commit 74397b0
 
 A clock period took about 182 points, and 130 with the code held at 0, so most of them follow the clock edges themselves. For about 600 ps after each edge the step stays between 5 and 8 ps, held there by the truncation error of the latches, drivers and switch pairs, and about one step in four is rejected. None of the rejections is a Newton failure, because ``itl4 = 40`` left every count the same (a deck cut at 261 ns), and ``maxord = 3`` changed nothing either. The breakpoints cost less: about five a period (the clock source's corners, the data edges 0.5 ns after the rising edge and the start of the T and B ramps), each followed by about four points while the step grows back. The logic's 1 ps gate delays add no time points, because T, B, SEL and HOLD come straight from flip-flops, so every bridge input moves at one time an edge, and the gates' own events are solved in the event queue between the analog points. The slot boundary adds about 100 points to its period and the closing of a hold switch about 45.
 
-The deck now stops 0.2 ns after the last sample's window, its data edges take the clock source's own rising edge (start and end), so they add no breakpoints and are still sampled 2.5 ns later, and one clock at code 0 runs before the lead instead of three. The differential output at code 0 held -199.9033 mV at the end of each of the three clocks (tt), so nothing settled in the two that were dropped. The same segment then accepted 6,976 points and rejected 2,498 in 32,815 iterations (8.4% fewer accepted points and 6.6% fewer iterations), and took 267 s of CPU against 289 s for the old deck run beside it. The CPU time of one deck moves by up to 40% with the load that other runs put on the machine, so the iteration count is the figure to compare. At ff_hot the short record went from 7,305 to 6,641 accepted points. Its figures moved in the last printed digit: code_error_lsb 0.1968 to 0.1976 and vbc_after_sample_mv 2.063 to 2.064, with power_mw 19.14, vbc_kick_mv 2.264 and lsb_ua 3.9046 unchanged (``signoff sim`` before and after). The data edges alone, which change only the time points, moved code_error_lsb to 0.1965, so the fourth decimal is at the level of the simulator's own tolerance.
+The deck now stops 0.2 ns after the last sample's window, its data edges take the clock source's own rising edge (start and end), so they add no breakpoints and are still sampled 2.5 ns later, and one clock at code 0 runs before the lead instead of three. The differential output at code 0 held -199.9033 mV at the end of each of the three clocks (tt), so nothing settled in the two that were dropped. The same segment then accepted 6,976 points and rejected 2,498 in 32,815 iterations (8.4% fewer accepted points and 6.6% fewer iterations), and took 267 s of CPU against 289 s for the old deck run beside it. The CPU time of one deck moves by up to 40% with the load that other runs put on the machine, so the iteration count is the figure to compare. At ff_hot the short record went from 7,305 to 6,641 accepted points. Its figures moved in the last printed digit: code_error_lsb 0.1968 to 0.1976 and vbc_after_sample_mv 2.063 to 2.064, with power_mw 19.14, vbc_kick_mv 2.264 and lsb_ua 3.9046 unchanged (``signoff sim`` before and after). The data edges alone, which change only the time points, moved code_error_lsb to 0.1965, so the fourth decimal is at the level of the simulator's own tolerance. At ss_cold the short record went from 7,716 to 7,044 accepted points, and every figure stayed as printed (code_error_lsb 0.1765, power_mw 15.867, vbc_kick_mv 2.234, vbc_after_sample_mv 1.988, lsb_ua 3.9036).
