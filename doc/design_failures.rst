@@ -140,7 +140,8 @@ In the CI run of commit 1358329 (tt, extracted array) the transistor record's er
 
 The model's toggle charges were taken with both loads returned to ground, where the outputs sit within 25 mV of 0 V, and were applied at every output level. An element that changes side moves its switch pair's common node from one output's level to the other's, so its charge depends on the output voltage before the toggle. Both directions then carry the same sign times the output, and the number of toggles a sample follows the magnitude of the output's slope, so the error is odd in the output and leaves a third harmonic. The element deck now repeats every toggle with OUTP's load returned to 0.2 V and then with OUTN's, and the model adds to each toggle its slope times the differential output of the clock before. The model bench at tt (extracted array, commit cebf4a6) gave these slopes on the first sample, in LSB periods a volt:
 
-========================  =======
+========================  
+
 Element                   Slope
 ========================  =======
 thermometer position      -0.311
@@ -158,3 +159,21 @@ Handover charge at every boundary
 ---------------------------------
 
 The model applied the charge of the 0-to-1 boundary at every slot boundary. One clock-held deck of the whole analog DAC now steps the select lines through every boundary, 0 to 1 at code 512 and then every boundary round to 0 to 1 at code 1023, eight periods each. The two 0-to-1 boundaries give the VBC kick (-157.5 ppm on the first sample) and every other boundary the charge of each moved position on its own side. In the same run the first sample's charge is 0.49 to 0.58 LSB periods a position at the thermometer boundaries, 0.90 at 14 to 15, -0.12 at 15 to 16 (position 15 alone) and -0.75 at 16 to 0 (position 0 alone), where the spare arrives from calibration. A boundary whose two positions sit on opposite sides gets their difference, which this deck cannot separate from their sum, so the model gives both positions of a boundary the same charge. The kick's tail still reads -9 ppm on the eighth sample and is cut there. The long record's refresh spur moved from -84.00 to -84.03 dBc with the new charges and each cell's droop (2.5e-5 LSB a microsecond on the mean, from the refresh deck's 20.28 us window, where the 1 us forced run read zero), and to -83.71 dBc with the toggle slopes.
+=======
+Second planted circuit fault
+----------------------------
+
+The second circuit fault was first aimed at clamp_stability, the cheapest row. The clamp loop has so much margin that no single believable slip in ``clamp_ota`` took it under 60 degrees (stability bench at tt on the schematic blocks, each trial a copy, none kept): the tail source at m = 20 in place of 2 raised the crossover from 23 to 77 MHz and left 83.9 degrees, the mirror loads at l = 20 um gave 68.7 degrees, and the compensation capacitor on the mirror node in place of OUT gave 67.2 degrees. With the OTA's inputs swapped at its instance in ``reference_sink`` the loop has positive feedback, and the bench read -95.4 degrees from the first trim point only, because its ``meas`` lines failed at the other two.
+
+The fault kept (``tests/faults/circuit_clamp_input.patch``) draws the clamp OTA's inverting input device 2 um wide in place of 20 um. At tt the OTA's output then settles at 0.25 V where the sink's cascode gate needs 1.33 V, the sink's drain falls to VSS and the sink carries 0.7 nA. The refresh bench reads a residual of 103.5, 103.0 and 104.7 LSB and a start-up error of 113.9, 96.4 and 110.7 LSB at tt, ss_cold and ff_hot (against 0.0009, 0.0003 and 0.0023 LSB and 0.0033, 0.0051 and 0.0078 LSB clean), so the residual row catches it. A width of 10 um leaves the drain 90 mV under VREFD and the sink 7.5 uA short at tt, and 5 um leaves it 209 mV under.
+
+Run on the stability bench, the same fault prints ``clamp_pm_deg = 1000``: with no loop gain left the crossover ``meas`` fails, and the bench keeps its starting value, so the clamp_stability row reads as met. The stability bench should fail a run in which a loop has no crossover.
+
+Time points of a record segment
+-------------------------------
+
+Segment 7 of the record at tt, run alone on two cores outside CI (commit 74397b0, extracted array), accepted 7,619 time points and rejected 2,593 in 35,139 Newton iterations and 206 s of CPU, 185 s of it device evaluation. Its deck holds 1,867 MOS devices: 816 in the 17 ``cell_control`` instances, 294 in the latches, 220 in the 55 kit buffers behind the logic's output bridge, 210 in the drivers, 134 in the extracted array, 88 in the switch pairs, 64 in ``lsb_splitter``, 31 in ``bias`` and ``refresh_loop``, 6 in ``clock_buffer`` and 4 in the clock input buffer. The logic adds 80 XSPICE flip-flops, 120 gates and the two bridges. The operating point and the pre-roll took 5.3 s, and the three clocks at code 0, the two lead codes and the two latency clocks another 35.6 s, so start-up was 20% of the CPU. The 5.7 ns simulated after the last sample's window held 3% of the points.
+
+A clock period took about 182 points, and 130 with the code held at 0, so most of them follow the clock edges themselves. For about 600 ps after each edge the step stays between 5 and 8 ps, held there by the truncation error of the latches, drivers and switch pairs, and about one step in four is rejected. None of the rejections is a Newton failure, because ``itl4 = 40`` left every count the same (a deck cut at 261 ns), and ``maxord = 3`` changed nothing either. The breakpoints cost less: about five a period (the clock source's corners, the data edges 0.5 ns after the rising edge and the start of the T and B ramps), each followed by about four points while the step grows back. The logic's 1 ps gate delays add no time points, because T, B, SEL and HOLD come straight from flip-flops, so every bridge input moves at one time an edge, and the gates' own events are solved in the event queue between the analog points. The slot boundary adds about 100 points to its period and the closing of a hold switch about 45.
+
+The deck now stops 0.2 ns after the last sample's window, its data edges take the clock source's own rising edge (start and end), so they add no breakpoints and are still sampled 2.5 ns later, and one clock at code 0 runs before the lead instead of three. The differential output at code 0 held -199.9033 mV at the end of each of the three clocks (tt), so nothing settled in the two that were dropped. The same segment then accepted 6,976 points and rejected 2,498 in 32,815 iterations (8.4% fewer accepted points and 6.6% fewer iterations), and took 267 s of CPU against 289 s for the old deck run beside it. The CPU time of one deck moves by up to 40% with the load that other runs put on the machine, so the iteration count is the figure to compare. At ff_hot the short record went from 7,305 to 6,641 accepted points. Its figures moved in the last printed digit: code_error_lsb 0.1968 to 0.1976 and vbc_after_sample_mv 2.063 to 2.064, with power_mw 19.14, vbc_kick_mv 2.264 and lsb_ua 3.9046 unchanged (``signoff sim`` before and after). The data edges alone, which change only the time points, moved code_error_lsb to 0.1965, so the fourth decimal is at the level of the simulator's own tolerance. At ss_cold the short record went from 7,716 to 7,044 accepted points, and every figure stayed as printed (code_error_lsb 0.1765, power_mw 15.867, vbc_kick_mv 2.234, vbc_after_sample_mv 1.988, lsb_ua 3.9036).
