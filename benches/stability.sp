@@ -83,6 +83,8 @@ let noise_nominal = -1
 let noise_low = -1
 let noise_high = -1
 let noise_worst = 0
+let refresh_dead = 0
+let clamp_dead = 0
 
 * nominal trim and both ends of the range, worst case kept
 foreach current 0 23.4u -23.4u
@@ -118,8 +120,18 @@ foreach current 0 23.4u -23.4u
   let magclamp = mag(tclamp)
   let phrefresh = 180/pi*cph(trefresh)
   let phclamp = 180/pi*cph(tclamp)
+  * a failed meas keeps its old value, so a loop with no crossover is marked here and its
+  * figures are left unprinted, which fails its row
+  let ugfrefresh = -1
+  let ugfclamp = -1
   meas ac ugfrefresh when magrefresh=1 fall=1
   meas ac ugfclamp when magclamp=1 fall=1
+  if ugfrefresh < 0
+    let refresh_dead = 1
+  end
+  if ugfclamp < 0
+    let clamp_dead = 1
+  end
   meas ac phaserefresh find phrefresh at=$&ugfrefresh
   meas ac phaseclamp find phclamp at=$&ugfclamp
   let pm = 180 + phaserefresh
@@ -168,10 +180,18 @@ end
 
 let refresh_ugf_mhz = refresh_ugf/1e6
 let clamp_ugf_mhz = clamp_ugf/1e6
-echo "clamp_pm_deg = $&clamp_pm"
-echo "refresh_pm_deg = $&refresh_pm"
-echo "clamp_ugf_mhz = $&clamp_ugf_mhz"
-echo "refresh_ugf_mhz = $&refresh_ugf_mhz"
+if clamp_dead = 0
+  echo "clamp_pm_deg = $&clamp_pm"
+  echo "clamp_ugf_mhz = $&clamp_ugf_mhz"
+else
+  echo "stability: the clamp loop gain never crosses 1"
+end
+if refresh_dead = 0
+  echo "refresh_pm_deg = $&refresh_pm"
+  echo "refresh_ugf_mhz = $&refresh_ugf_mhz"
+else
+  echo "stability: the refresh loop gain never crosses 1"
+end
 echo "refresh_noise_lsb = $&noise_worst"
 echo "refresh_noise_nominal_lsb = $&noise_nominal"
 echo "refresh_noise_low_lsb = $&noise_low"

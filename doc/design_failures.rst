@@ -167,7 +167,7 @@ The second circuit fault was first aimed at clamp_stability, the cheapest row. T
 
 The fault kept (``tests/faults/circuit_clamp_input.patch``) draws the clamp OTA's inverting input device 2 um wide in place of 20 um. At tt the OTA's output then settles at 0.25 V where the sink's cascode gate needs 1.33 V, the sink's drain falls to VSS and the sink carries 0.7 nA. The refresh bench reads a residual of 103.5, 103.0 and 104.7 LSB and a start-up error of 113.9, 96.4 and 110.7 LSB at tt, ss_cold and ff_hot (against 0.0009, 0.0003 and 0.0023 LSB and 0.0033, 0.0051 and 0.0078 LSB clean), so the residual row catches it. A width of 10 um leaves the drain 90 mV under VREFD and the sink 7.5 uA short at tt, and 5 um leaves it 209 mV under.
 
-Run on the stability bench, the same fault prints ``clamp_pm_deg = 1000``: with no loop gain left the crossover ``meas`` fails, and the bench keeps its starting value, so the clamp_stability row reads as met. The stability bench should fail a run in which a loop has no crossover.
+Run on the stability bench, the same fault prints ``clamp_pm_deg = 1000``: with no loop gain left the crossover ``meas`` fails, and the bench keeps its starting value, so the clamp_stability row reads as met. The bench now sets each crossover to -1 before its ``meas`` and leaves a loop's figures unprinted when its gain never crosses 1. On a copy with the same fault at tt both stability rows then read as not measured and fail, and the clean run prints the same 84.598 and 71.882 degrees as before.
 
 Time points of a record segment
 -------------------------------
