@@ -27,14 +27,22 @@ def main():
 
     # the select moves on the boundary clock edge, which starts the output period of code clock BOUNDARY - LATENCY
     boundary_sample = dynamic.BOUNDARY - dynamic.LATENCY - dynamic.first_clock(SEGMENT) - dynamic.LEAD
+    edge = dynamic.rising(dynamic.BOUNDARY - dynamic.first_clock(SEGMENT))
     for slot, (folder, _, _) in zip(SLOTS, jobs):
-        expected, _, settled, _, _ = dynamic.read_segment(folder, SEGMENT)
+        expected, _, settled, time, columns = dynamic.read_segment(folder, SEGMENT)
         expected, settled = np.array(expected), np.array(settled)
         errors = measure.code_errors(expected, settled)
         near = errors[max(boundary_sample - NEAR, 0):boundary_sample + NEAR + 1]
         print(f"slot{slot}_code_error_lsb = {np.abs(errors).max():.4f}")
         print(f"slot{slot}_boundary_error_lsb = {np.abs(near).max():.4f}")
         print(f"slot{slot}_boundary_sample_lsb = {errors[boundary_sample]:+.4f}")
+
+        vbc = columns[:, 1]
+        before = np.interp(edge, time, vbc)
+        after = (time >= edge) & (time <= edge + dynamic.PERIOD)
+        print(f"slot{slot}_vbc_kick_mv = {np.abs(vbc[after] - before).max() * 1e3:.3f}")
+        print(f"slot{slot}_vbc_after_sample_mv = "
+              f"{abs(np.interp(edge + dynamic.OFFSET + dynamic.PERIOD, time, vbc) - before) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -15,12 +15,12 @@ xhbuf HOLD HOLDIN VDDD 0 sg13g2_buf_4
 chold HOLD 0 70f
 x1 VDDA VDDD 0 VBC SEL HOLD CGO CGC CGS HSW HSWB cell_control
 
-* gate and wire loads of the cascodes in the array, equal for the three lines
-cgo CGO VDDA 130f
-cgc CGC VDDA 130f
-cgs CGS VDDA 130f
-chsw HSW VDDA 20f
-chswb HSWB VDDA 20f
+* gate and wire loads of the cascodes in the array, equal for the three lines, to VSS as in csdac_analog
+cgo CGO 0 130f
+cgc CGC 0 130f
+cgs CGS 0 130f
+chsw HSW 0 20f
+chswb HSWB 0 20f
 
 .control
 tran 5p 50n

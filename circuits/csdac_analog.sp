@@ -53,7 +53,7 @@ xctl11 VDDA VDDD VSS VBC SEL11 HOLD11 CGO11 CGC11 CGS11 HSW11 HSWB11 cell_contro
 xctl12 VDDA VDDD VSS VBC SEL12 HOLD12 CGO12 CGC12 CGS12 HSW12 HSWB12 cell_control
 xctl13 VDDA VDDD VSS VBC SEL13 HOLD13 CGO13 CGC13 CGS13 HSW13 HSWB13 cell_control
 xctl14 VDDA VDDD VSS VBC SEL14 HOLD14 CGO14 CGC14 CGS14 HSW14 HSWB14 cell_control
-xctl15 VDDA VDDD VSS VBC SEL15 HOLD15 CGO15_DRIVE CGC15_DRIVE CGS15 HSW15 HSWB15 cell_control
+xctl15 VDDA VDDD VSS VBC SEL15 HOLD15 CGO15 CGC15 CGS15 HSW15 HSWB15 cell_control
 xctl16 VDDA VDDD VSS VBC SEL16 HOLD16 NCGO16 CGC16 NCGS16 HSW16 HSWB16 cell_control ; the spare has no own position
 
 * estimated wire load of the control lines
@@ -180,12 +180,6 @@ xwhswb16 HSWB16 VSS cparasitic c=12f
 xwsel16 SEL16 VSS cparasitic c=73f
 xwhold16 HOLD16 VSS cparasitic c=73f
 
-
-* handover timing at position 15
-* charge that a handover leaves on POS15 settles through the splitter for several ns, into the next read,
-* so cell 15's cascode gates are delayed until the net charge at both of its boundaries is near zero
-xdelay15o CGO15_DRIVE CGO15 VSS rppd w=1u l=15u ; about 4 kohm, the output cascode otherwise turns on 0.2 ns before the spare's calibration cascode
-xdelay15c CGC15_DRIVE CGC15 VSS rppd w=1u l=5.5u ; about 1.5 kohm, cell 15 keeps all of POS15 until the spare's cascode there is on
 
 * binary segment
 xsplit VDDD POS15 VBS COMB5 COMB4 COMB3 COMB2 COMB1 COMB0 COMDUMP lsb_splitter

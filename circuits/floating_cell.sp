@@ -10,5 +10,6 @@ xcascal CALB CGC s VDDA sg13_hv_pmos w=10u l=0.5u m=4 ; equal to the output casc
 xswitch HB HSW hold VDDA sg13_hv_pmos w=6u l=0.4u ; 2 kohm at most, its pole with the hold capacitor is far above the loop crossover
 xdummy hold HSWB hold VDDA sg13_hv_pmos w=3u l=0.4u ; half the switch, takes back its channel charge
 xhold VDDA hold VDDA VDDA sg13_hv_pmos w=25u l=20u ; about 2 pF in inversion
+xshunt VDDA s cap_cmim w=11.5u l=11.5u ; the load that the spare's S node has beyond a cell's, so both dip alike at a handover
 
 .ends floating_cell

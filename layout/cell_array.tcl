@@ -140,6 +140,7 @@ device trim 20 1 1 topc 1 botc 0
 device switch 6 0.4 1 topc 1 botc 0
 device switch_dummy 3 0.4 1 topc 1 botc 0
 set limit [magic::gencell_makecell sg13g2::rppd w 1 l 15 guard 0 bar 0]
+set shunt [magic::gencell_makecell sg13g2::cap_cmim w 11.5 l 11.5]
 
 load cell_array
 box values 0 0 0 0
@@ -344,6 +345,24 @@ for {set k 0} {$k < $columns} {incr k} {
 }
 hbar metal5 [expr {$y0 + 2.5}] [expr {[cx 0] + 5.8}] [expr {[cx 16] + 11.6}] 0.2
 via via4 [expr {[cx 16] + 11.4}] [expr {$y0 + 2.5}]
+
+# S-node capacitors of the cells
+# each cell's S node gets the capacitance that the spare's 15 extra cascodes and its wiring across
+# the array add to its own, so that a cell and the spare dip and recover alike at a slot boundary
+set y_shunt 50.0
+for {set k 0} {$k < $columns} {incr k} {
+    if {$k == $spare} { continue }
+    set x [cx $k]
+    box values [snap [expr {$x + 5.3}]] [snap $y_shunt] [snap [expr {$x + 5.3}]] [snap $y_shunt]
+    getcell $shunt child 0 0
+    via via4 [expr {$x + 11.4}] [expr {$y_shunt - 4.0}]
+}
+hbar metal6 $y_shunt 0.6 [expr {$width - 0.6}] 1.0
+foreach x [list 1.6 [expr {$width - 1.6}]] lane [list $lane_vdda_left $lane_vdda_right] {
+    rect metal5 [expr {min($x, $lane) - 1.0}] [expr {$y_shunt - 1.0}] [expr {max($x, $lane) + 1.0}] [expr {$y_shunt + 1.0}]
+    rect via5 [expr {$x - 0.45}] [expr {$y_shunt - 0.45}] [expr {$x + 0.45}] [expr {$y_shunt + 0.45}]
+    via via4 $lane $y_shunt
+}
 
 # shared buses
 hbar metal3 $y_calb [expr {[cx 0] + 7.8}] [expr {[cx 16] + 8.2}] 0.3

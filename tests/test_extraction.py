@@ -88,6 +88,7 @@ def capacitance_deck(path, title):
     probes = {"s": ("xarray.xcell3_s", 2.6), "pos": ("POS3", 1.0), "hold": ("xarray.xcell3_hold", 2.4),
               "calb": ("CALB", 1.4)}
     lines = [f"* {title}", f".lib {models}/cornerMOShv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
+             f".lib {models}/cornerCAP.lib cap_typ",
              f".include {path}", "xarray " + " ".join(ports) + " cell_array"]
     lines += [f"v{port} {port} 0 {level}" for port, level in levels.items() if port not in ("POS3", "CALB")]
     lines += [f"vp{name} {node} 0 {level} ac 0" for name, (node, level) in probes.items()]
