@@ -132,3 +132,23 @@ Droop below the printed resolution
 ----------------------------------
 
 The linearity and model benches take each cell's droop from the change of its current over 1 us with the hold nodes floating. ``meas`` prints seven digits, so a change below 2.5e-11 A (6.4e-6 LSB) of a 250 uA cell read as zero, and the droop term vanished at 27 C and was coarse at 105 C. The deck now prints the difference itself with ten digits. At 27 C it is still exactly zero, because the hold nodes do not move within the simulator's tolerance in 1 us.
+
+Unequal S nodes of the cells and the spare
+------------------------------------------
+
+While both cascodes of one source are on, its S node falls by about 0.09 V, and it recovers through the path that stays on. A source that arrives at a position therefore leaves half its dip charge short there, and one that leaves a position leaves half its dip charge behind. At a boundary from slot k to k + 1 the spare leaves POS[k] as cell k arrives and arrives at POS[k + 1] as cell k + 1 leaves, so the two halves cancel only when the spare's S node holds the charge of a cell's. In the drawn array it does not: small-signal, at 1.25 GHz and tt, the S node of cell 15 is 163 fF and the spare's 381 fF, with 15 more cascode sources and the metal5 bar across the array.
+
+The ``handover_charge`` bench shows it. It holds the clock, steps the select lines through kit buffers across one boundary at a time, and holds a code that steers the two positions of a thermometer boundary to opposite outputs (``signoff sim``, extracted array). Its first sample is a worst case that the record's codes rarely meet. On the landed commit 74397b0 it read +0.83 to +0.92 LSB at every thermometer boundary at tt, with about +25 fC on POS[k] and -6 to -11 fC on POS[k + 1], then -0.59, -0.15 and -0.35 LSB at the 14-to-15, 15-to-16 and 16-to-0 boundaries. The position-15 resistors only shift the timing of cell 15 and leave this charge everywhere else.
+
+Each cell's S node now has a kit MIM capacitor of 11.5 um by 11.5 um to VDDA, 200 fF, drawn over the hold row with its bottom plate on the cell's S lane and the top plates joined on TopMetal1 to the VDDA lanes at both ends of the array (16 devices in the DAC). DRC and LVS of ``signoff/cell_array.toml`` pass, and the node capacitance test of the reduced netlist still agrees with Magic's. With the new ``cell_control`` below, the same deck at tt reads -0.05, -0.34, -0.10 and -0.02 LSB at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries (-0.09, -0.32, -0.10 and -0.21 at ss_cold, -0.09, -0.35, -0.11 and +0.09 at ff_hot). A 13 um capacitor, tried on a patched netlist at tt, gave -0.18, -0.31, -0.14 and +0.05 LSB and was not kept.
+
+The capacitor matches the wiring and, at one bias point, the cascode junctions of the spare. The junctions follow the MOS corner and the capacitor the kit's capacitor corner (10% either way at ss_cold and ff_hot), so the match is close but not exact over the corners.
+
+Mirror-image cell_control
+-------------------------
+
+``cell_control`` is rebuilt around one level shifter that makes before it breaks by itself, as in the trial of commit 4f86dce, with 30 devices in place of 48. The select, inverted twice for one side and once for the other, pulls down one side each. The side pulled down turns its path on at once, and the other side rises only through its weak load. The two sides and their gate drivers are mirror images with equal loads, and the gate-line resistors of position 15 are gone. A select inverter pair of 4u/2u and 8u/4u gave the ``handover`` deck's make and break skews of -5 to -7 ps and -8 to -13 ps over tt, ss_cold and ff_hot, with overlaps of 0.63 to 0.79 ns. A second inverter of 4u/2u gave +2 to +18 ps and -25 to -34 ps, and one of 12u/6u -14 to -20 ps and -4 to +7 ps, and neither was kept.
+
+The two paths do not have equal stage counts. The calibration side takes SEL through two inverters and the output side through one, because a single-ended select has to be inverted once for one of them. The wider second inverter slows the first one's edge until the skews nearly cancel, which holds over the three corners but depends on the select line's edge: measured from the buffer's input instead of SEL itself, the make skew moves from -5 to +10 ps and the break skew from -15 to -25 ps as the select line's load goes from 9 to 73 fF. In the ``handover_charge`` deck the first thermometer boundaries read +0.35 LSB at 0 to 1, falling by about 0.03 LSB a slot to -0.05 LSB at 13 to 14 (tt).
+
+``make boundary`` on commit 18193ef gives the boundary sample at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries as -0.021, +0.005, -0.091 and -0.009 LSB at tt, -0.027, -0.029, -0.088 and -0.019 LSB at ss_cold, and -0.019, -0.015, -0.106 and -0.006 LSB at ff_hot, against 0.197 LSB at worst before. The VBC kick is 2.12 to 3.04 mV, and 1.92 to 2.93 mV is left at the end of the first sample. The same bench run in slot 0 reads -0.012 LSB at the 0-to-1 boundary (tt). On the same commit at tt the refresh deck's residual is 0.0005 LSB at 105 C and the refresh loop's phase margin 71.6 deg. The 15-to-16 boundary, where cell 15 takes POS15 back from the spare, stays near -0.1 LSB at every corner, so its cause is not a corner's timing. It is not yet known. It is not the make skew, whose sign is the other one, and the match of the two S nodes predicts well under 1 fC.
