@@ -2,7 +2,8 @@
 
 * select split
 * SELT and SELB pull down one side each of a single level shifter, so a slot boundary pairs the
-* calibration side of one control with the output side of the next
+* calibration side of one control with the output side of the next; SELT is one inverter later, and
+* the second inverter is twice as wide so that its load slows SELB by about as much
 xsip SELB SEL VDDD VDDD sg13_lv_pmos w=4u l=0.13u
 xsin SELB SEL VSS VSS sg13_lv_nmos w=2u l=0.13u
 xstp SELT SELB VDDD VDDD sg13_lv_pmos w=8u l=0.13u
