@@ -53,7 +53,7 @@ D is registered on the falling edge of CLK, decoded (D[9:6] into the thermometer
 
 Each cell is a main source of 225 uA (gate VBP) and a trim source of about 25 uA, whose gate is held on a MOS capacitor of about 2 pF returned to VDDA. Two cascodes from the common node S steer the cell either to its position node POS[k] (in service) or to the comparison bus CALB (in refresh). Steering at the cascode gates keeps S at the same voltage in both states, so no series switch sits in the output path.
 
-The refresh sequencer visits cells 0 to 15 and then the spare, one slot of 256 clocks each, so one refresh period is 4352 clocks (21.76 us at 200 MHz). During slot k, the spare's output cascode serves POS[k] and cell k's current flows into CALB, where the refresh loop sinks five times IREF through an NMOS mirror held by a regulated cascode and its clamping OTA. A PMOS source follower copies CALB onto the hold bus HB about 1 V higher, and the cell's hold switch joins HB to its hold node from clock 16 to clock 239 of the slot. The loop settles where the cell's current equals the reference, with a dominant time constant of about 35 ns set by 5.8 pF on CALB. The sequencer moves SEL and HOLD on the rising edge of CLK, with the new code, and at every slot boundary a cascode turns on 0.8 to 1.5 ns before the other turns off (``handover`` bench run with ``signoff sim`` at the three corners outside CI, schematic), so the handover settles within the sample period that it starts. In reset, the sequencer holds the state of slot 16, with every hold switch open and the spare on CALB.
+The refresh sequencer visits cells 0 to 15 and then the spare, one slot of 256 clocks each, so one refresh period is 4352 clocks (21.76 us at 200 MHz). During slot k, the spare's output cascode serves POS[k] and cell k's current flows into CALB, where the refresh loop sinks five times IREF through an NMOS mirror held by a regulated cascode and its clamping OTA. A PMOS source follower copies CALB onto the hold bus HB about 1 V higher, and the cell's hold switch joins HB to its hold node from clock 16 to clock 239 of the slot. The loop settles where the cell's current equals the reference, with a dominant time constant of about 35 ns set by 5.8 pF on CALB. The sequencer moves SEL and HOLD on the rising edge of CLK, with the new code, and at every slot boundary a cascode turns on 0.61 to 0.79 ns before the other turns off (``handover`` bench run with ``signoff sim`` at the three corners outside CI, schematic), so the handover settles within the sample period that it starts. In reset, the sequencer holds the state of slot 16, with every hold switch open and the spare on CALB.
 
 Position 15 feeds ``lsb_splitter``, 64 separate lv PMOS units of 16 um by 2.7 um that divide the cell into 32, 16, 8, 4, 2 and 1 LSB and a dump unit, which goes to OUTN through a static switch pair. The units run at low overdrive with at least 0.07 V of saturation margin at ss_cold, so the switch pairs' threshold mismatch does not reach the binary weights.
 
@@ -211,7 +211,7 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
 
 SFDR, code error and power come from the dynamic bench's record of the whole DAC with the sequencer running, run as segments side by side (see the README). ngspice's devices are silent in transient, so the calibration noise is an estimate from ``.noise``: the closed refresh loop's hold-node noise is integrated from 1 kHz to 1 GHz, which the opening hold switch freezes on the hold capacitor, and referred to the cell current through the trim source's transconductance. It is 0.0087 LSB rms at tt, 0.0083 at ss_cold and 0.0091 at ff_hot, each the worst of nominal trim and both trim ends, against 0.02 LSB in the residual budget.
 
-At the slot-15 boundaries the spare takes over or gives back POS15, the splitter's input, whose handover charge settles through the splitter over several ns rather than through the 50 ohm load. Cell 15's cascode gate lines have kit resistors in series (about 4 kohm and 1.5 kohm), which delay its edges so that the net charge left on POS15 is near zero at both boundaries at tt. The delay follows the resistor corner and not the gate delays, so the balance does not hold at the other corners. The record's last segment run in slots 13 to 16 (``make boundary``, outside CI) reads the boundary sample 0.077, 0.103, 0.021 and 0.011 LSB off at tt, 0.076, 0.033, 0.177 and 0.032 LSB at ss_cold, and 0.071, 0.131, 0.197 and 0.015 LSB at ff_hot, at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries. These are within the function rows, and above the 0.02 LSB that the design aims at. Every handover is make-before-break: the ``handover`` deck, one ``cell_control`` with 130 fF on each gate line and 70 fF on SEL and HOLD, gives an overlap of the two paths of 0.82 to 1.48 ns over tt, ss_cold and ff_hot, and HSWB follows HSW by about 0.6 ns (``signoff sim``, schematic).
+At a slot boundary the spare leaves one position as its cell returns, and arrives at the next as that cell leaves. While two cascodes of one source are both on, its S node dips by about 0.09 V and recovers through the path that stays on, so a source that arrives leaves part of its dip charge short and one that leaves gives part of it back. The two cancel at every position when the spare's S node holds the charge of a cell's and the two paths of ``cell_control`` switch as mirror images. Each cell's S node therefore carries a kit MIM capacitor of 200 fF to VDDA, close to the 218 fF that the spare's S node has beyond a cell's (381 fF against 163 fF for cell 15, small-signal at tt on the extracted array), and ``cell_control`` is one cross-coupled level shifter whose two sides drive the output and calibration cascodes through equal drivers with equal loads. The side that is pulled down turns its path on at once, and the other side rises through its weak load, so every handover is make-before-break. One side is reached through one select inverter and the other through two, and the second inverter is sized so that the on edges of neighbouring controls line up within 8 ps and the off edges within 13 ps at tt, ss_cold and ff_hot (``handover`` deck, ``signoff sim``, schematic control). The overlap of the two paths is 0.61 to 0.79 ns, and a path turns on 0.75 to 0.97 ns after its select edge. The record's last segment run in slots 13 to 16 (``make boundary``, extracted array, outside CI) reads the boundary sample -0.021, +0.005, -0.091 and -0.009 LSB at tt, -0.027, -0.029, -0.088 and -0.019 LSB at ss_cold, and -0.019, -0.015, -0.106 and -0.006 LSB at ff_hot, at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries. The 15-to-16 boundary, where cell 15 takes the splitter's input back and the spare goes to CALB, stays near -0.1 LSB at every corner, above the 0.02 LSB that the design aims at. Its cause has not been found.
 
 The splitter's units keep their saturation margin at the output compliance, because each switch pair runs in saturation with its gate at 0 V, so its COM node sits one switch Vsg above ground and does not follow the output. With 62.5 ohm per side (0.2496 V at full scale) the linearity bench at ss_cold with nominal devices gives DNL 0.0028 LSB, INL 0.0265 LSB and a splitter margin of 0.0948 V, against 0.0972 V with 50 ohm (``make compliance``, outside CI). Over CI's mismatch samples the least margin at 50 ohm is 0.067 V (ss_cold).
 
@@ -369,9 +369,9 @@ The layout of ``csdac_logic`` is made by the kit's stock OpenROAD flow (``flow/r
 Layout
 ------
 
-``cell_array`` is drawn by one Magic Tcl script (``layout/cell_array.tcl``) from the kit's device generators and built into ``build/layout`` by ``make``. The main sources are two rows of 17 halves of five 10 um by 4 um units: half A of cell k sits in the lower row at column k and half B in the upper row at column 16 - k, so every cell's centroid lies at the array's centre, with dummy units at both ends of each row and a row of dummies above and below. Each hold capacitor sits beside its own cell's trim source. The hold-switch gates leave upwards and the hold node is reached from below, so no fast line runs beside a hold node (0.16 fF from HSW and 0.21 fF from HSWB to a hold node, against about 2 pF). HB runs along the top and CALB along the bottom, and every cell reaches each through the same stub. The spare's output cascode for position k sits in column k beside cell k's own. The hold, S and trim nodes of every cell are labelled in the top cell, so the benches probe them on the extracted netlist. ``signoff/cell_array.toml`` gives zero DRC errors in the kit's KLayout deck and an LVS match.
+``cell_array`` is drawn by one Magic Tcl script (``layout/cell_array.tcl``) from the kit's device generators and built into ``build/layout`` by ``make``. The main sources are two rows of 17 halves of five 10 um by 4 um units: half A of cell k sits in the lower row at column k and half B in the upper row at column 16 - k, so every cell's centroid lies at the array's centre, with dummy units at both ends of each row and a row of dummies above and below. Each hold capacitor sits beside its own cell's trim source. The hold-switch gates leave upwards and the hold node is reached from below, so no fast line runs beside a hold node (0.16 fF from HSW and 0.21 fF from HSWB to a hold node, against about 2 pF). HB runs along the top and CALB along the bottom, and every cell reaches each through the same stub. The spare's output cascode for position k sits in column k beside cell k's own. Each cell's S-node capacitor (a kit MIM of 11.5 um by 11.5 um) sits over the hold row on the cell's S lane, and a TopMetal1 bar joins every top plate to the VDDA lanes at both ends of the array. The hold, S and trim nodes of every cell are labelled in the top cell, so the benches probe them on the extracted netlist. ``signoff/cell_array.toml`` gives zero DRC errors in the kit's KLayout deck and an LVS match.
 
-Magic's netlist of the array holds 637 devices: 186 dummies with one net on all four terminals and 434 fingers of the 134 MOS devices of the schematic, beside its 17 resistors. ``make build`` reduces it (``layout/reduce_extraction.py``) to the 151 devices of the schematic: the dummies are dropped, the fingers of each drawn device become one device with m and the schematic's name, and all 1,092 capacitors (3,528.6 fF) are kept. Instances that the schematic keeps apart are never merged. Each merged device carries the drawn p+ of its source and drain, read from the GDS and divided by m, because the kit's MOS subcircuits multiply the junction areas by m. A hold node's junctions then sum to the drawn 4.08 um2 and 26.0 um, where Magic gives its whole metal area, 12.7 um2 and 88.9 um, to one junction. Both configurations simulate this netlist through the cell's ``extracted`` key. Its node capacitance equals Magic's at S, POS and CALB and is 0.36% lower at a hold node (``tests/test_extraction.py``, one ``.ac`` run of each netlist at tt), and the linearity bench at ss_cold with nominal devices gives the same figures on both in 62 s of CPU instead of 169 s.
+Magic's netlist of the array holds 653 devices: 186 dummies with one net on all four terminals, the fingers of the 134 MOS devices of the schematic, its 17 resistors and the 16 S-node capacitors. ``make build`` reduces it (``layout/reduce_extraction.py``) to the 167 devices of the schematic: the dummies are dropped, the fingers of each drawn device become one device with m and the schematic's name, and all 1,092 extracted capacitors are kept. Instances that the schematic keeps apart are never merged. Each merged device carries the drawn p+ of its source and drain, read from the GDS and divided by m, because the kit's MOS subcircuits multiply the junction areas by m. A hold node's junctions then sum to the drawn 4.08 um2 and 26.0 um, where Magic gives its whole metal area, 12.7 um2 and 88.9 um, to one junction. Both configurations simulate this netlist through the cell's ``extracted`` key. Its node capacitance equals Magic's at S (390.4 fF with the MIM capacitor), POS (34.0 fF) and CALB (310.4 fF) and is 0.36% lower at a hold node (``tests/test_extraction.py``, one ``.ac`` run of each netlist at tt).
 
 .. image:: cell_array_layout.png
 
