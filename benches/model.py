@@ -2,10 +2,11 @@
 
 The block runs are made here at the bench's own corner: the static DAC (trim search, loaded element
 currents), one refresh slot with each cell's droop over the rest of the period, the .noise estimate of
-the closed refresh loop, the data path of each element kind toggled up and down, and the whole analog
-DAC with its clock held while the select lines step through every slot boundary. Their figures go into a parameter file, and csdac_model then runs in Icarus on the
-transistor record's conditions, on a record of sixteen refresh periods, and on a slow ramp through
-every code.
+the closed refresh loop, the data path of each element kind toggled up and down, the whole analog DAC
+with its clock held while the select lines step through every slot boundary, and three short runs of
+the whole analog DAC with its clock running across the 0-to-1 boundary and a code step. Their figures
+go into a parameter file, and csdac_model then runs in Icarus on the transistor record's conditions,
+on a record of sixteen refresh periods, and on a slow ramp through every code.
 """
 
 import argparse
@@ -21,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import dynamic, linearity
-from csdac import measure, spice, static
+from csdac import logic_netlist, measure, spice, static
 
 PERIOD = dynamic.PERIOD
 OFFSET = dynamic.OFFSET
@@ -345,6 +346,104 @@ def handover_parameters(errors, levels, binary_share, dump_share):
     return parameters
 
 
+# running-clock runs of the 0-to-1 boundary on an edge that also steps the code, the same step
+# alone, and the boundary alone at the step's final code
+STEP_CODES = (512, 704)
+STEP_RUNS = {"step_boundary": (STEP_CODES, True), "step_alone": (STEP_CODES, False),
+             "boundary_alone": ((STEP_CODES[1], STEP_CODES[1]), True)}
+STEP_SPAN = 4
+
+
+def select_register(env, change, stop):
+    """SEL0 and SEL1 from XSPICE flip-flops on CLKL, with the logic's bridges and clock-to-Q delay.
+
+    The select edge of the running record follows CLKL, which lags the clock input by the clock
+    buffer, so a PWL timed from the clock source would move it about 0.15 ns early. The flip-flops'
+    inputs change at change.
+    """
+    lines = []
+    for k, initial in ((0, 1), (1, 0)):
+        level = [(0.0, initial)] + ([(change, 1 - initial)] if change < stop else [])
+        points = steps(level[1:], initial, env.vddd) + [(stop, env.vddd * level[-1][1])]
+        lines.append(f"vsel{k}_next SEL{k}_NEXT 0 pwl(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")")
+    lines += ["aselect_input [%vd(CLKL 0) %vd(SEL0_NEXT 0) %vd(SEL1_NEXT 0)] [clkl_bit sel0_next_bit sel1_next_bit] "
+              "select_input",
+              ".model select_input adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p",
+              "aselect0 sel0_next_bit clkl_bit NULL NULL sel0_bit NULL select_flop_ic1",
+              "aselect1 sel1_next_bit clkl_bit NULL NULL sel1_bit NULL select_flop_ic0"]
+    lines += [f".model select_flop_ic{level} d_dff clk_delay={logic_netlist.CLOCK_TO_Q:g} "
+              f"set_delay={logic_netlist.CLOCK_TO_Q:g} reset_delay={logic_netlist.CLOCK_TO_Q:g} "
+              f"rise_delay={logic_netlist.GATE_DELAY:g} fall_delay={logic_netlist.GATE_DELAY:g} ic={level}"
+              for level in (0, 1)]
+    lines += ["aselect_output [sel0_bit sel1_bit] [sel0_drive sel1_drive] select_output",
+              ".model select_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p",
+              "xsel0_buffer SEL0 sel0_drive VDDD 0 sg13g2_buf_4",
+              "xsel1_buffer SEL1 sel1_drive VDDD 0 sg13g2_buf_4"]
+    return lines
+
+
+def step_deck(env, holds, calb, codes, boundary):
+    """The whole analog DAC with its clock running, the code stepped from codes[0] to codes[1] at edge 0.
+
+    The latch inputs change 0.25 ns after the falling edge before edge 0, as the logic's output
+    register does, and SEL0 and SEL1, when boundary is set, move at edge 0 from the select register.
+    """
+    first = PRE_ROLL + 21e-9
+    stop = rising(STEP_SPAN, first) + OFFSET
+    lines = clock_source(first)[:2] + dynamic.whole_dac()
+    at = rising(-1, first) + PERIOD / 2 + 0.25e-9
+    lines += select_register(env, at if boundary else stop, stop)
+    for k in range(static.CELLS):
+        if k > 1:
+            lines += drive(f"SEL{k}", steps([], 0, env.vddd), stop)
+        lines += drive(f"HOLD{k}", steps([], 0, env.vddd), stop)
+    (thermo_before, binary_before), (thermo_after, binary_after) = map(static.code_pattern, codes)
+    for k in range(15):
+        lines += drive(f"T{k}", steps([(at, thermo_after[k])], thermo_before[k], env.vddd), stop)
+    for bit in range(6):
+        lines += drive(f"B{bit}", steps([(at, (binary_after >> bit) & 1)], (binary_before >> bit) & 1, env.vddd),
+                       stop)
+    lines += [f".ic v({env.inner(static.hold_node(k, 'xdac.xarray'))})={holds[k]:.6f}" for k in range(17)]
+    lines += [f".ic v(xdac.calb)={calb:.6f}", f".ic v(SEL0)={env.vddd:g}"]
+    control = [".options klu", ".control", "set noaskquit", "save v(outp) v(outn)",
+               f"tran 50p {stop:.4e} 0 {dynamic.MAX_STEP:.4e}",
+               "wrdata step.txt v(outp)-v(outn)", ".endc", ".end"]
+    title = f"csdac code {codes[0]} to {codes[1]}{' across the 0-to-1 boundary' if boundary else ''}, clock running"
+    return env.preamble(title, ("csdac_analog.sp",)) + "\n".join(lines + control) + "\n"
+
+
+def step_samples(folder, lsb_volt):
+    """Period means of a step run in LSB, from the sample before edge 0 to the last one."""
+    time, columns = spice.table(folder / "step.txt", 1)
+    output = columns[:, 0] / lsb_volt
+    first = PRE_ROLL + 21e-9
+    return np.array([dynamic.window_mean(time, output, rising(m, first) + OFFSET, rising(m, first) + OFFSET + PERIOD)
+                     for m in range(-1, STEP_SPAN)])
+
+
+def boundary_step(step_boundary, step_alone, boundary_alone):
+    """Extra charge of a boundary whose edge steps the code, per LSB that the step moves the output.
+
+    Each argument holds the period means of one step run, the sample before edge 0 first. The
+    boundary's effect with the code step (step_boundary less step_alone) less its effect alone at
+    the final code is the extra charge, taken for TOGGLE_TAPS samples over the settled change of
+    step_alone.
+    """
+    runs = [np.asarray(run, dtype=float) for run in (step_boundary, step_alone, boundary_alone)]
+    if any(run.shape != (STEP_SPAN + 1,) or not np.all(np.isfinite(run)) for run in runs):
+        raise ValueError(f"each step run needs {STEP_SPAN + 1} finite samples")
+    both, alone, boundary = runs
+    if abs(both[0] - alone[0]) > 0.02:
+        raise ValueError("the two step runs differ before the boundary")
+    if abs(alone[-1] - alone[-2]) > 0.02:
+        raise ValueError("the code step has not settled in the step run")
+    change = alone[-1] - alone[0]
+    if abs(change) < 100:
+        raise ValueError(f"the code step moves the output only {change:.1f} LSB")
+    extra = (both - alone)[1:1 + TOGGLE_TAPS] - (boundary - boundary[0])[1:1 + TOGGLE_TAPS]
+    return {("boundary_step", 0, tap): float(extra[tap] / change) for tap in range(TOGGLE_TAPS)}
+
+
 # cells of the refresh deck that are held near their own trim from the droop window's start to the
 # end of the period: cells 0, 1 and 4 after their refresh, 8 to 15 never refreshed in it
 DROOP_CELLS = [0, 1, 4] + list(range(8, 16))
@@ -518,6 +617,8 @@ def main():
             (env.folder / "noise", "noise", noise_deck(env)),
             (env.folder / "elements", "elements", element_deck(env, holds[0])),
             (env.folder / "handover", "handover", handover_deck(env, holds, holds[static.SPARE] - 1.0))]
+    jobs += [(env.folder / name, "step", step_deck(env, holds, holds[static.SPARE] - 1.0, codes, boundary))
+             for name, (codes, boundary) in STEP_RUNS.items()]
     logs = spice.run_parallel(jobs)
 
     refresh = spice.values(logs[0], "model_")
@@ -539,6 +640,7 @@ def main():
     errors, levels = handover_errors(env.folder / "handover", lsb_volt)
     parameters.update(handover_parameters(errors, levels, [parameters[("binary_share", b, 0)] for b in range(6)],
                                           parameters[("dump_share", 0, 0)]))
+    parameters.update(boundary_step(*(step_samples(env.folder / name, lsb_volt) for name in STEP_RUNS)))
 
     # the model on the record, the long record and the ramp
     compile_model(env.folder)
@@ -575,6 +677,8 @@ def main():
         print(f"handover_{slot}_lsb = {parameters[('handover', slot, 0)]:.4f}")
         print(f"handover_{slot}_sum_lsb = {sum(parameters[('handover', slot, tap)] for tap in range(HANDOVER_SPAN)):.4f}")
     print(f"kick_first_ppm = {parameters[('kick', 0, 0)] * 1e6:.2f}")
+    print(f"boundary_step_first_ppm = {parameters[('boundary_step', 0, 0)] * 1e6:.1f}")
+    print(f"boundary_step_second_ppm = {parameters[('boundary_step', 0, 1)] * 1e6:.1f}")
     print("parameters from block runs at this corner:")
     print("  cell_before, spare_shift, thermo_share, thermo_conductance, binary_share, binary_conductance,")
     print("  dump_share: static trim search and loaded slot 16 sweeps (slot*/sweep.txt)")
@@ -585,6 +689,8 @@ def main():
     print("  toggle_slope: the same toggles with either load returned to 0.2 V (elements/elements.txt)")
     print("  handover (a moved position's charge at the boundary into each slot), kick: the clock-held")
     print("  run through every boundary, 0 to 1 at codes 512 and 1023 and the rest at 1023 (handover/handover.txt)")
+    print("  boundary_step: the 0-to-1 boundary with the clock running and the code stepped from 512 to 704")
+    print("  at its edge, against the step alone and the boundary alone (step_*/step.txt, boundary_alone/step.txt)")
 
 
 def logged_figures(path):

@@ -198,3 +198,30 @@ Mirror-image cell_control
 The two paths do not have equal stage counts. The calibration side takes SEL through two inverters and the output side through one, because a single-ended select has to be inverted once for one of them. The wider second inverter slows the first one's edge until the skews nearly cancel, which holds over the three corners but depends on the select line's edge: measured from the buffer's input instead of SEL itself, the make skew moves from -5 to +10 ps and the break skew from -15 to -25 ps as the select line's load goes from 9 to 73 fF. In the ``handover_charge`` deck the first thermometer boundaries read +0.35 LSB at 0 to 1, falling by about 0.03 LSB a slot to -0.05 LSB at 13 to 14 (tt).
 
 ``make boundary`` on commit 18193ef gives the boundary sample at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries as -0.021, +0.005, -0.091 and -0.009 LSB at tt, -0.027, -0.029, -0.088 and -0.019 LSB at ss_cold, and -0.019, -0.015, -0.106 and -0.006 LSB at ff_hot, against 0.197 LSB at worst before. The VBC kick is 2.12 to 3.04 mV, and 1.92 to 2.93 mV is left at the end of the first sample. The same bench run in slot 0 reads -0.012 LSB at the 0-to-1 boundary (tt). On the same commit at tt the refresh deck's residual is 0.0005 LSB at 105 C and the refresh loop's phase margin 71.6 deg. The 15-to-16 boundary, where cell 15 takes POS15 back from the spare, stays near -0.1 LSB at every corner, so its cause is not a corner's timing. It is not yet known. It is not the make skew, whose sign is the other one, and the match of the two S nodes predicts well under 1 fC.
+
+Model boundary sample after the mirror-image cell_control
+---------------------------------------------------------
+
+With the mirror-image ``cell_control`` the record's boundary sample at tt fell to 0.0715 LSB (extracted array, commit 5945177) while the model bench still read 0.173 LSB, so model_boundary_error_pct read 142% against at most 40. Every other sample of the model's record error agreed with the transistors' within 0.023 LSB. With its handover and kick set to zero the model read 0.164 LSB at the boundary sample, so the clock-held handover deck gives the 0-to-1 boundary at code 774 almost no net effect (+0.009 LSB), while the transistors give it -0.074 LSB. That figure comes from segment 7 of the record run twice outside CI on the same deck, once as recorded and once with the logic restarted at clock 136 of slot 0, so that no boundary falls in the segment. The two runs are equal to 1e-4 LSB up to sample 237 and then differ by -0.074, -0.013 and -0.008 LSB.
+
+Split runs of the whole analog DAC gave the first sample after the 0-to-1 boundary, less the same run without the boundary, in LSB of the differential output (the record's error is in code steps, which are twice as large):
+
+=================================================  ========
+Run (tt, extracted array, model bench's trim)       First sample
+=================================================  ========
+clock held, code 512                                +0.267
+clock held, code 624                                +0.173
+clock held, code 774                                +0.015
+clock held, code 1023                               -0.219
+clock running, code 774                             +0.011
+clock running, 624 to 774 on the boundary's edge    -0.101
+clock running, 512 to 704 on the boundary's edge    -0.086
+=================================================  ========
+
+The clock-held figures are linear in the output level, so the handover does not depend on the output's voltage in a way that the two-level kick extraction misses, and the running clock alone changes nothing. The code step that falls on the boundary's edge lowers the handover, by about -0.16 LSB for a step of 384 LSB at code 512, in proportion to the step rather than to the number of thermometer toggles or to their charge. Three attempts were made on that term, each with the model bench at tt (extracted array, on top of commit 5945177).
+
+1. A boundary's extra charge in proportion to the first-sample toggle charge of its edge, from three running-clock runs of the 0-to-1 boundary (the step 512 to 704 with the boundary, the step alone, the boundary alone at 704), with the select lines driven 0.25 ns after the clock source's edge as in the handover deck. The ratio was 0.0103 and the boundary sample 0.1165 LSB (63%).
+2. The same runs, with the extra charge in proportion to the step of the output (-420 ppm of the step on the first sample). Run on that bench run's other parameters in Icarus alone, the boundary sample read 0.1106 LSB (55%).
+3. The select lines of the three runs from two XSPICE flip-flops clocked by CLKL, with the logic's bridges and 249 ps clock-to-Q. The record's select lines cross 0.55 ns after the clock source's edge, 0.15 ns later than a PWL timed from the source, because the sequencer's clock comes through the clock buffer, and the runs now match that. The extra charge fell to -190 ppm of the step on the first sample and the boundary sample read 0.1448 LSB (102%). The same timing applied to the step 624 to 774 gives -0.030 LSB, against -0.149 LSB (in the same units) in the recorded segment, so the running-clock runs do not reproduce the record's boundary either.
+
+The third form is kept, because its select timing is the product's. Its harmonics read -0.041773 + 0.0096943j and 0.018692 - 0.038637j LSB (14% and 16% off the transistors) and its record SFDR 72.15 dBc, and the bench took 7.3 CPU-minutes against 5.0 for the same bench before on the same loaded machine. The goal stays missed with a best figure of 55% (the second attempt). What the segment carries into the boundary that the block runs do not is not yet known. Untested candidates are the state in which cell 0 leaves calibration (its hold switch opened 16 clocks before the boundary and the refresh loop running), and the code history before the edge.

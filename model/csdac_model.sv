@@ -36,6 +36,7 @@ module csdac_model (
     real toggle_slope [7][2];     // a toggle's extra charge per volt of OUTP less OUTN before it
     real handover [CELLS][TAPS];  // a position changing its cell, by the slot entered
     real kick [TAPS];             // relative gain step of every cell after a slot boundary
+    real boundary_step [2];       // extra charge of a boundary per LSB that its edge's code step moves the output
 
     // state
     real current [CELLS];
@@ -85,6 +86,8 @@ module csdac_model (
             charge[n] = 0.0;
             gain[n] = 0.0;
         end
+        for (int n = 0; n < 2; n++)
+            boundary_step[n] = 0.0;
         seed = 1;
         calibrated_start = 1'b0;
         read_parameters();
@@ -148,6 +151,8 @@ module csdac_model (
                 handover[index][tap] = value;
             else if (name == "kick")
                 kick[tap] = value;
+            else if (name == "boundary_step")
+                boundary_step[tap] = value;
             else if (name == "seed")
                 seed = int'(value);
             else if (name == "calibrated_start")
@@ -279,6 +284,11 @@ module csdac_model (
         end
         sum_n += head * dump_share;
         static_out = loaded(sum_p, weighted_p) - loaded(sum_n, weighted_n);
+
+        // a code step on a boundary's edge changes the handover with the output's move
+        if (moved != '0)
+            for (int n = 0; n < 2; n++)
+                charge[n] += boundary_step[n] * (static_out - output_volt / (LSB_AMPERE * LOAD_OHM));
         dynamic_out = charge[0] + gain[0] * static_out;
 
         IOUT <= static_out + dynamic_out;

@@ -151,6 +151,30 @@ def test_kick_is_a_gain_step_after_the_boundary(folder):
     assert held_error(folder, 0, BOUNDARY + 4, {("kick", 0, 0): -1e-3})[BOUNDARY] == pytest.approx(1024 * 1e-3)
 
 
+
+def stepped_error(folder, before, after, step_edge, clocks, parameters):
+    """Error of every output sample when the code steps so that its first sample is step_edge's."""
+    codes = [before] * (step_edge - LATENCY) + [after] * (clocks - step_edge + LATENCY)
+    found = run(folder, codes, parameters)[:clocks]
+    return found - ideal([before] * LATENCY + codes[:clocks - LATENCY])
+
+
+@pytest.mark.parametrize("before, after", [(512, 704), (704, 512)])
+def test_boundary_step_scales_with_the_output_step_on_the_boundary_edge(folder, before, after):
+    parameters = {("boundary_step", 0, 0): 1e-3, ("boundary_step", 0, 1): -4e-4}
+    found = stepped_error(folder, before, after, BOUNDARY, BOUNDARY + 4, parameters)
+    change = 2.0 * (after - before)
+    assert found[BOUNDARY] == pytest.approx(1e-3 * change)
+    assert found[BOUNDARY + 1] == pytest.approx(-4e-4 * change)
+    assert np.abs(np.delete(found[LATENCY:], [BOUNDARY - LATENCY, BOUNDARY + 1 - LATENCY])).max() < 1e-9
+
+
+def test_boundary_step_needs_both_the_boundary_and_the_step(folder):
+    parameters = {("boundary_step", 0, 0): 1e-3, ("boundary_step", 0, 1): -4e-4}
+    assert np.abs(stepped_error(folder, 512, 704, 100, BOUNDARY + 4, parameters)[LATENCY:]).max() < 1e-9
+    assert np.abs(held_error(folder, 704, BOUNDARY + 4, parameters)[LATENCY:]).max() < 1e-9
+
+
 # static terms
 
 def test_thermometer_output_conductance_lowers_each_loaded_side(folder):
@@ -438,6 +462,48 @@ def test_handover_parameters_refuse_a_bad_run():
     bad[3, 2] = np.nan
     with pytest.raises(ValueError):
         model.handover_parameters(bad, np.array([0.4] + [1022.0] * (count - 1)), [1 / 64] * 6, 1 / 64)
+
+
+
+def step_runs(extra=(-0.15, 0.03)):
+    alone = np.array([-0.02, 380.0, 384.0, 384.0, 384.0])
+    boundary = np.array([384.0, 384.1, 384.02, 384.0, 384.0])
+    both = alone + np.array([0.0, 0.1 + extra[0], 0.02 + extra[1], 0.0, 0.0])
+    return both, alone, boundary
+
+
+@pytest.mark.parametrize("extra", [(-0.15, 0.03), (0.08, -0.01)])
+def test_boundary_step_is_the_extra_charge_over_the_output_step(extra):
+    parameters = model.boundary_step(*step_runs(extra))
+    assert parameters[("boundary_step", 0, 0)] == pytest.approx(extra[0] / 384.02, rel=1e-9)
+    assert parameters[("boundary_step", 0, 1)] == pytest.approx(extra[1] / 384.02, rel=1e-9)
+    alone = np.array([384.0, 4.0, 0.0, 0.0, 0.0])
+    boundary = np.array([0.0, 0.1, 0.02, 0.0, 0.0])
+    both = alone + np.array([0.0, 0.1 + extra[0], 0.02 + extra[1], 0.0, 0.0])
+    reverse = model.boundary_step(both, alone, boundary)
+    assert reverse[("boundary_step", 0, 0)] == pytest.approx(-extra[0] / 384.0, rel=1e-9)
+    assert reverse[("boundary_step", 0, 1)] == pytest.approx(-extra[1] / 384.0, rel=1e-9)
+
+
+def test_boundary_step_refuses_a_bad_run():
+    both, alone, boundary = step_runs()
+    with pytest.raises(ValueError):
+        model.boundary_step(both[:-1], alone[:-1], boundary[:-1])
+    with pytest.raises(ValueError):
+        model.boundary_step(both + np.array([0.1, 0, 0, 0, 0]), alone, boundary)
+    with pytest.raises(ValueError):
+        model.boundary_step(both, alone + np.array([0, 0, 0, 0, 0.5]), boundary)
+    with pytest.raises(ValueError):
+        model.boundary_step(both * 0.01, alone * 0.01, boundary)
+    bad = both.copy()
+    bad[2] = np.nan
+    with pytest.raises(ValueError):
+        model.boundary_step(bad, alone, boundary)
+
+
+def test_a_missing_step_run_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        model.step_samples(tmp_path, 0.2e-3)
 
 
 def test_position_weight_follows_the_code():
