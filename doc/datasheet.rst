@@ -83,7 +83,7 @@ Inside the IP, ``clock_buffer`` makes CLKL for ``csdac_logic`` and CLKI for the 
 Characteristics
 ---------------
 
-Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on commit 1358329 (``signoff run signoff/csdac.toml``; later commits change only documents and plots). Every bench simulates the extracted layout of ``cell_array`` (C only, reduced as described under Layout), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
+Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 105 C), in the sign-off run of CI on two cores on commit 5d4c93b (``signoff run signoff/csdac.toml``; later commits change only documents and plots). Every bench simulates the extracted layout of ``cell_array`` (C only, reduced as described under Layout), and the other blocks as schematics with estimated wire loads. DNL and INL are the worst over 8 fixed-seed mismatch samples at each corner and over all 17 slot states, composed from element currents measured with 50 ohm per side, with each cell's droop added at its age in the refresh period.
 
 .. list-table::
    :header-rows: 1
@@ -109,20 +109,20 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 0 to 0.25 V
      -
    * - DNL after calibration
-     - ss_cold, sample 8
-     - 0.059 LSB (0.15 to 0.25 LSB before, over all runs)
+     - ss_cold, sample 1
+     - 0.082 LSB (0.16 to 0.26 LSB before, over all runs)
      - 0.5 LSB
    * - INL after calibration
-     - ss_cold, sample 8
-     - 0.068 LSB (0.13 to 0.48 LSB before, over all runs)
+     - ss_cold, sample 1
+     - 0.068 LSB (0.16 to 0.50 LSB before, over all runs)
      - 1 LSB
    * - Residual cell error after one refresh period
      - 105 C, one-slot transient and hold-node leakage
-     - 0.0023 LSB
+     - 0.0019 LSB
      - 0.25 LSB
    * - Cell error after its first slot
      - hold node from 0 V or VDDA, nominal trim and both trim ends
-     - 0.0078 LSB
+     - 0.0077 LSB
      - 0.25 LSB
    * - Calibration noise on a cell
      - estimate from ``.noise`` of the closed loop, flicker included
@@ -130,23 +130,23 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      -
    * - Full-scale settling to 0.5 LSB
      - ss_cold at -40 C and 105 C, 50 ohm and 2 pF per side, code held for nine periods
-     - 2.80 ns (0.027 LSB left one period after the step)
+     - 2.80 ns (0.026 LSB left one period after the step)
      - 4 ns
    * - SFDR, 10.16 MHz
      - tt, 256 samples with a slot boundary at clock 256
-     - 72.4 dBc
+     - 72.3 dBc
      - 60 dBc
    * - Largest bin of the record's error against the tone
      - tt, error after a fit of gain, offset and one delay tap
-     - -79.2 dBc (bin 99)
+     - -79.7 dBc (bin 99)
      -
    * - Code error of every settled sample
      - tt, 256 samples across the 0-to-1 boundary / ss_cold and ff_hot, 32 samples across the 15-to-16 boundary
-     - 0.019 LSB / 0.177 and 0.197 LSB
+     - 0.024 LSB / 0.089 and 0.106 LSB
      - 0.5 / 1 LSB
    * - Code error at the boundaries from slot 13 to slot 0
      - tt / ss_cold / ff_hot, outside CI (``make boundary``)
-     - 0.103 / 0.177 / 0.197 LSB
+     - 0.091 / 0.088 / 0.106 LSB
      -
    * - Power of the analog DAC
      - tt (ss_cold, ff_hot), during the record, clock buffer included
@@ -166,27 +166,27 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 60 deg
    * - Phase margin, refresh loop
      - every corner
-     - 70.9 deg
+     - 70.6 deg
      - 60 deg
    * - Model SFDR on the record of the sfdr row
      - tt, model with parameters from block runs
-     - 72.8 dBc (0.41 dB from the transistors)
+     - 72.2 dBc (0.13 dB from the transistors)
      - within 3 dB
    * - Model error harmonics against the transistors'
-     - tt, vector difference of the second and third harmonics over the transistors' magnitudes
-     - 49.8%
-     - 70% (own goal)
+     - tt, vector difference of the second, the third, and both harmonics over the transistors' magnitudes
+     - 14.4%, 16.3%, 15.5%
+     - 41%, 41%, 70% (own goals)
    * - Model boundary sample against the transistors'
-     - tt, first sample after the boundary, 0.664 against 0.552 LSB
-     - 20.3%
+     - tt, first sample after the boundary, 0.145 against 0.072 LSB
+     - 102.4%, not met
      - 40% (own goal)
    * - Model SFDR with calibration running
      - tt, 16 refresh periods, 10.16 MHz
-     - 80.1 dBc (refresh spur -84.0 dBc)
+     - 79.9 dBc (refresh spur -83.7 dBc)
      - 66 dBc (stretch)
    * - Model INL and DNL
      - tt, slow ramp with calibration running
-     - 0.037 and 0.025 LSB
+     - 0.045 and 0.029 LSB
      -
    * - Refresh period
      - 17 slots of 256 clocks
@@ -205,8 +205,8 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 0
      - 0
    * - Area of ``cell_array``
-     - drawn, 476.5 um by 87.0 um
-     - 41,461 um2
+     - drawn, 477.5 um by 87.0 um
+     - 41,542 um2
      -
 
 SFDR, code error and power come from the dynamic bench's record of the whole DAC with the sequencer running, run as segments side by side (see the README). ngspice's devices are silent in transient, so the calibration noise is an estimate from ``.noise``: the closed refresh loop's hold-node noise is integrated from 1 kHz to 1 GHz, which the opening hold switch freezes on the hold capacitor, and referred to the cell current through the trim source's transconductance. It is 0.0087 LSB rms at tt, 0.0083 at ss_cold and 0.0091 at ff_hot, each the worst of nominal trim and both trim ends, against 0.02 LSB in the residual budget.
@@ -247,7 +247,7 @@ The linearity bench was run with 30 samples at each corner on seed 5, which CI d
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once outside CI, on an earlier commit, at the crossings that the supply and temperature ranges allow, with nominal devices (``signoff sim``): slow process, cold, VDDA 3.6 V and VDDD 1.08 V; fast process, hot, VDDA 3.0 V and VDDD 1.08 V; and typical transistors with the kit's resistors and capacitors at wcs and at bcs (``benches/crossings.toml``).
+Each block's shortest bench was run once outside CI, on an earlier commit or, for the handover deck, on commit 5d4c93b, at the crossings that the supply and temperature ranges allow, with nominal devices (``signoff sim``): slow process, cold, VDDA 3.6 V and VDDD 1.08 V; fast process, hot, VDDA 3.0 V and VDDD 1.08 V; and typical transistors with the kit's resistors and capacitors at wcs and at bcs (``benches/crossings.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -277,24 +277,24 @@ Each block's shortest bench was run once outside CI, on an earlier commit, at th
      - 2.69 ns
      - 2.70 / 2.69 ns
    * - handover (cell_control)
-     - overlap 0.85 to 1.70 ns over both crossings
-     - (run on the first cut, unchanged since)
-     - no kit passives
+     - overlap 0.49 ns, make and break skew -4.4 and -9.8 ps
+     - overlap 0.94 ns, make and break skew -9.2 and -15.8 ps
+     - overlap 0.67 ns, make and break skew -7.1 and -8.4 ps (both)
 
-The refresh, stability and margins runs at the crossings used the schematic array, before the array was drawn, the linearity and settling runs the extracted array, and the handover runs were made on the first cut. Each settling figure is the worse of the row's two temperatures, -40 C and 105 C. No block stopped working or missed a row at any crossing.
+The refresh, stability and margins runs at the crossings used the schematic array, before the array was drawn, and the linearity and settling runs the extracted array, all with the earlier ``cell_control`` and without the S-node capacitors, and were not repeated. The handover runs were made on commit 5d4c93b with the mirror-image ``cell_control``, whose overlap is shortest (0.49 ns) at ss_cold with VDDA 3.6 V and VDDD 1.08 V. Each settling figure is the worse of the row's two temperatures, -40 C and 105 C. No block stopped working or missed a row at any crossing.
 
 Model
 -----
 
 ``csdac_model`` (``model/csdac_model.sv``) is a real-number SystemVerilog model of the analog DAC, driven by the real ``csdac_logic``. At each rising edge of CLK it takes T and B and, 0.1 ns later, SEL and HOLD, and gives IOUT, the differential output current averaged over the period that the edge starts, in LSB. Its equations are these.
 
-- A cell's current is ``cell_after`` plus a normal draw of rms ``refresh_noise`` when its hold switch opens, and moves by ``droop_per_us`` times its age from then on. Before its first refresh it is ``cell_before``.
+- A cell's current is ``cell_after`` plus a normal draw of rms ``refresh_noise`` when its hold switch opens, and moves by its own ``droop_per_us`` times its age from then on. Before its first refresh it is ``cell_before``.
 - Position k (k below 15) carries cell k's current, or the spare's current plus ``spare_shift[k]`` while SEL[k] is high. Position 15 feeds the splitter the same way, which passes ``binary_share[b]`` of it to bit b and ``dump_share`` to OUTN.
 - Each side sums its elements and loses current to its own output voltage: I = S0 / (1 + 50 ohm x LSB x S1), where S0 is the sum of the element currents on that side and S1 the sum of each current times its element's ``conductance``. IOUT is the difference of the two sides.
-- An element that changes side adds its kind's signed charge ``toggle_up`` or ``toggle_down`` to the period that it starts and to the next one. The kinds are the thermometer element and each binary bit.
-- At a slot boundary, every position that changes its cell adds ``handover`` (thermometer) or ``handover_splitter`` (position 15, shared by the bits and the dump) with the sign of its side, and every current is scaled by 1 + ``kick``, each over 16 periods.
+- An element that changes side adds its kind's signed charge ``toggle_up`` or ``toggle_down``, plus ``toggle_slope`` times the differential output voltage before the edge, to the period that it starts and to the next one. The kinds are the thermometer element and each binary bit.
+- At a slot boundary into slot s, every position that changes its cell adds ``handover[s]`` with the sign of its side (position 15 with the splitter's net share), and every current is scaled by 1 + ``kick``, each over 16 periods. When the code steps on the same edge, ``boundary_step`` times the output's step is added over two periods.
 
-The model bench (``benches/model.py``) makes its block runs at its own corner through the sign-off tool's header and netlist, in the same command, and prints which run gave each parameter. The values below are those of its run at tt in the CI run named above.
+The model bench (``benches/model.py``) makes its block runs at its own corner through the sign-off tool's header and netlist, in the same command, and prints which run gave each parameter. The values below are those of its run at tt in the CI run on commit 5d4c93b, on the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -304,25 +304,28 @@ The model bench (``benches/model.py``) makes its block runs at its own corner th
      - Value at tt
    * - ``cell_before``, ``spare_shift``, element ``share`` and ``conductance``
      - trim search in each slot state, then slot 16 with 50 ohm per side stepped through the binary codes at three thermometer levels, and once with every trim gate at its nominal voltage
-     - shares within 1e-6 of ideal, spare shift -0.0001 LSB, thermometer conductance 2.5e-6 /V
+     - shares within 1e-6 of ideal, thermometer conductance 2.5e-6 /V
    * - ``refresh_noise``
      - ``.noise`` of the closed refresh loop at nominal trim (the stability deck)
      - 0.0072 LSB rms, drawn afresh at each refresh from a fixed seed
    * - ``droop_per_us``
-     - every element into forced outputs with the hold nodes floating, two windows of 1 us, the change printed from the deck to ten digits
-     - 0 at 27 C, where the hold nodes do not move within the simulator's tolerance
+     - the ``refresh`` deck's cells that hold their trim over its last 20.28 us (cells 0, 1, 4 and 8 to 15), each on its own, and their mean for the others
+     - 1.86e-5 LSB/us on the mean, 2.90e-5 LSB/us at most
    * - ``cell_after``
      - the loaded slot 16 currents plus the error that the ``refresh`` deck's one-slot transient leaves on cell 4
-     - 64.001 LSB
+     - 64.0006 LSB
    * - ``toggle_up``, ``toggle_down``
      - one thermometer element and the splitter's six bits, each on its own schematic cell, through ``clock_buffer``, ``ccl_latch``, ``lowcross_driver`` and ``switch_pair`` into 50 ohm and 2 pF per side, toggled one at a time
      - thermometer -4.818 / +4.959 LSB, bit 0 -0.081 / +0.084 LSB
-   * - ``handover``, ``kick``
-     - the whole analog DAC with the extracted array and the clock held high, across the slot 0-to-1 boundary at codes 512 and 1023
-     - +0.50 LSB a position in the first period, kick -148 ppm
-   * - ``handover_splitter``
-     - the same, across the 15-to-16 boundary at code 512
-     - -0.19 LSB in the first period
+   * - ``toggle_slope``
+     - the same toggles with the load of OUTP and then of OUTN returned to 0.2 V
+     - thermometer -0.314 LSB/V, bit 5 -1.046 LSB/V, in the first period
+   * - ``handover[s]``, ``kick``
+     - the whole analog DAC with the extracted array and the clock held high, stepped through every slot boundary, 0 to 1 at codes 512 and 1023 and every other at 1023
+     - +0.12 to +0.18 LSB a position at the thermometer boundaries, +0.14 into slot 15, +0.27 into slot 16 and -0.23 into slot 0, in the first period, kick -476 ppm
+   * - ``boundary_step``
+     - the same DAC with the clock running and the select lines clocked by CLKL, across the 0-to-1 boundary with the code stepped from 512 to 704 on its edge, against the step alone and the boundary alone
+     - -190 ppm of the output's step in the first period
 
 Most of each toggle charge is the part of the step that falls after the start of the averaging window, which is linear in the code and makes no harmonic. The difference between up and down, 0.14 LSB for a thermometer element, is what the model adds as distortion. The model runs in Icarus on three records:
 
@@ -330,34 +333,42 @@ Most of each toggle charge is the part of the step that falls after the start of
 - 16 refresh periods (69,632 samples, 3537 cycles, near 10.16 MHz) after two periods in which the cells start untrimmed, with calibration running, giving ``model.sfdr_dbc`` and the refresh spur, the largest bin at a multiple of the refresh rate or beside the tone at one;
 - a slow ramp through every code, 8 clocks a code after one refresh period, whose last sample of each code gives the model's INL and DNL.
 
-The 10-bit quantisation of the 256-sample sine alone limits its SFDR to 72.7 dBc, and the transistor record's largest spurs lie in the same bins (77 and 79), so the record's SFDR compares the two at the quantisation floor, and an ideal model agrees with the transistors as well as the real one. Both benches therefore print the same figures of the record's error, the period-averaged output less a least-squares fit of gain, offset and one delay tap on the ideal codes (``csdac/measure.py``): its largest bin against the tone, its second and third harmonics as complex numbers referred to the tone's phase, and the signed error of the first sample after the slot boundary. The model is judged on the signed figures by two goals of the project's own, each a share of the transistors' own figure, so that an ideal model is 100% off.
+The 10-bit quantisation of the 256-sample sine alone limits its SFDR to 72.7 dBc, and the transistor record's largest spurs lie in the same bins (77 and 79), so the record's SFDR compares the two at the quantisation floor, and an ideal model agrees with the transistors as well as the real one. Both benches therefore print the same figures of the record's error, the period-averaged output less a least-squares fit of gain, offset and one delay tap on the ideal codes (``csdac/measure.py``): its largest bin against the tone, its second and third harmonics as complex numbers referred to the tone's phase, and the signed error of the first sample after the slot boundary. The model is judged on the signed figures by four goals of the project's own. ``model_h2_error_pct`` and ``model_h3_error_pct`` take each harmonic on its own: the vector difference, model against transistors, over the transistors' own magnitude or over 0.0162 LSB (-90 dBc against the tone) where theirs is smaller, at most 41% (the 3 dB of the locked agreement row). ``model_harmonic_error_pct`` takes the two together (at most 70%), and ``model_boundary_error_pct`` the first sample after the boundary as a share of the transistors' (at most 40%). An ideal model is 100% off on each.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (tt, CI)
+   * - Figure (tt, CI on commit 5d4c93b)
      - Transistors
      - Model
    * - Largest bin of the error
-     - -79.2 dBc, bin 99
-     - -78.6 dBc, bin 99
+     - -79.73 dBc, bin 99
+     - -78.79 dBc, bin 99
    * - Second harmonic
-     - -0.0387 + 0.0152j LSB
-     - -0.0439 + 0.0128j LSB
+     - -0.0367 + 0.0119j LSB
+     - -0.0418 + 0.0097j LSB
    * - Third harmonic
-     - 0.0175 - 0.0475j LSB
-     - -0.0125 - 0.0209j LSB
+     - 0.0222 - 0.0462j LSB
+     - 0.0187 - 0.0386j LSB
    * - First sample after the boundary
-     - 0.552 LSB
-     - 0.664 LSB
+     - 0.0715 LSB
+     - 0.1448 LSB
+   * - Goal ``model_h2_error_pct`` (at most 41%)
+     -
+     - 14.4%
+   * - Goal ``model_h3_error_pct`` (at most 41%)
+     -
+     - 16.3%
    * - Goal ``model_harmonic_error_pct`` (at most 70%)
      -
-     - 49.8%
+     - 15.5%
    * - Goal ``model_boundary_error_pct`` (at most 40%)
      -
-     - 20.3%
+     - 102.4%, not met
 
-The second harmonics differ by 0.006 LSB. The third harmonics differ by 0.040 LSB against the transistors' 0.051 LSB, so the distortion that the model does not carry is mostly odd. Against the same record (``make wrong-models``, outside CI), a model with every parameter ideal scores 100% on both goals and one with its toggle charges sign-flipped 162.4% and 52.5%, so both miss them, while their SFDR agreement, 0.24 and 0.29 dB, meets the locked 3 dB.
+The third harmonic is carried by the toggle slope: an element that switches side moves its switch pair's common node towards the other output, so its charge depends on the output before the edge, and both directions then give the same sign times the output. Without that term the model's third harmonic was 79% off. The boundary sample is not met. With the new ``cell_control`` and matched S nodes the transistors' boundary sample fell from 0.55 to 0.072 LSB, and the residue that is left depends on how the code step on the boundary's edge meets the handover, which the block runs reproduce only in part. Three recorded attempts gave 63%, 55% and 102%, and the kept one is the last, whose select lines are clocked as in the product (``doc/design_failures.rst``). The goal stands in ``signoff/pending`` with its figures.
+
+Against the same CI record (``make wrong-models``, outside CI), a model with every parameter ideal scores 100% on every goal of its own, and one with its toggle charges and slopes sign-flipped 210.6% and 183.4% on the two harmonic goals, so both miss them, while their SFDR agreement, 0.37 and 0.51 dB, meets the locked 3 dB.
 
 Logic
 -----
@@ -389,7 +400,7 @@ The design follows the calibrated 14-bit 100 MS/s DAC described in "A current-st
 Plots
 -----
 
-The plots come from the CI sign-off run on commit b7ee3b7, whose circuits and benches are those of the figures above, with the extracted array: the spectrum of the ``dynamic`` record at tt, the ``model`` bench's two records at tt beside it, the loaded ``linearity`` at tt for mismatch sample 1 in slot 16, and ``settling`` at ss_cold and 105 C.
+The plots come from the CI sign-off run on two cores on commit 5d4c93b, the run of the figures above, with the extracted array: the spectrum of the ``dynamic`` record at tt, the ``model`` bench's two records at tt beside it, the loaded ``linearity`` at tt for mismatch sample 1 in slot 16, and ``settling`` at ss_cold and 105 C.
 
 .. image:: spectrum_tt.png
 

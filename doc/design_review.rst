@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and then fixed. A second review of the plan added two cases (S1 and S2). The landed first cut was then reviewed by reading its netlists, benches and results with short runs of its own benches (L1 to L10), and the changed plan once more by reading (A1 to A5). The built specification was reviewed with short runs and held-out records (C1 to C13), and the plan for the drawn calibration core by reading, with two small decks and a study of the error spectrum (D1 to D7). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it. Runs are named by bench and printed figure. Every bench that holds a row runs under ``signoff run`` in CI, and those with none (``handover``, ``margins``, ``boundary``, ``stall``, ``linearity_check``) run outside CI through ``make`` or ``signoff sim``.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and then fixed. A second review of the plan added two cases (S1 and S2). The landed first cut was then reviewed by reading its netlists, benches and results with short runs of its own benches (L1 to L10), and the changed plan once more by reading (A1 to A5). The built specification was reviewed with short runs and held-out records (C1 to C13), and the plan for the drawn calibration core by reading, with two small decks and a study of the error spectrum (D1 to D7). The landing of the signed model figures and the reduced extraction was reviewed against the specification, with the goal formulas evaluated on the datasheet's figures and the reduced netlist compared with Magic's net by net (F1 to F7). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it. Runs are named by bench and printed figure. Every bench that holds a row runs under ``signoff run`` in CI, and those with none (``handover``, ``handover_charge``, ``margins``, ``boundary``, ``stall``, ``linearity_check``) run outside CI through ``make`` or ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - At a slot boundary three cascode gates swing from VDDA to VBC. With only wiring on VBC, their gate charge lifts VBC by 0.2 to 0.3 V, every S node follows, and one sample loses up to 150 LSB.
      - serious
      - VBC comes from a diode-connected stack in ``bias`` (two wide PMOS diodes at 250 uA, no amplifier, under 1 kohm) with 101 pF of MIM capacitance to VDDA.
-     - ``dynamic``: the record's last segment crosses the slot boundary at clock 256 at every corner and prints ``vbc_kick_mv``, the largest VBC excursion in the first sample period after it, and ``vbc_after_sample_mv``, the excursion at its end (3.08 to 3.40 mV in CI, a little over the plan's 3 mV aim, with that sample's settled error within the function rows); rows sfdr, function_typical and function.
+     - ``dynamic``: the record's last segment crosses the slot boundary at clock 256 at every corner and prints ``vbc_kick_mv``, the largest VBC excursion in the first sample period after it, and ``vbc_after_sample_mv``, the excursion at its end (1.93 to 2.79 mV in CI on commit 5d4c93b (largest move 2.14 to 2.96 mV), within the plan's 3 mV aim); rows sfdr, function_typical and function.
    * - R2
      - With the hold node joined straight to CALB, CALB sits at the hold voltage, so at the low end of the trim range at ff_hot the main source reaches its knee and the calibration cascode goes into triode.
      - serious
@@ -227,3 +227,38 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - moderate
      - As C9, with every bench's ``minutes`` at least 0.6 times its CPU-minutes a run.
      - .ci/run's printed CPU-minutes; the README's table.
+   * - F1
+     - The specification asks for two planted circuit faults, one of which moves a figure of the model, and only ``circuit_calb_cap`` was left, with no pending row for the other. The run showing that it moves the model was made on a tree that was never a commit.
+     - serious
+     - ``tests/faults/circuit_clamp_input.patch``: the clamp OTA's inverting input drawn 2 um wide where its partner is 20 um, a dropped zero. The sink's drain falls to VSS and every trim runs to the end of its range. No single believable slip took the clamp loop under 60 degrees, so the fault is aimed at the residual row. It also showed that the stability bench printed its starting value of 1000 degrees for a loop with no crossover, which the bench now refuses.
+     - The faults check of ``signoff/csdac.toml`` in CI (residual 103.0 to 104.7 LSB with the fault, ``signoff sim`` at three corners). ``make fault-model`` on commit 5d4c93b, outside CI: see the README.
+   * - F2
+     - ``model_harmonic_error_pct`` sums both harmonics, so a good H2 hides a bad H3 (79% off alone), and ``model_boundary_error_pct`` is relative to a sample that the design drives toward zero, at the boundary that gives the model's handover parameter.
+     - serious
+     - Two more goals of the project's own, ``model_h2_error_pct`` and ``model_h3_error_pct``, each at most 41% of the transistors' own or of 0.0162 LSB. The missing odd distortion was found (each toggle's charge moves with the output before it) and added as ``toggle_slope``. The boundary goal stands. Judging it at a boundary that no parameter comes from was not done, because every boundary now gives the model its own handover (F5).
+     - Goals in the two-core CI run on commit 5d4c93b: ``model_h2_error_pct`` 14.4%, ``model_h3_error_pct`` 16.3% and ``model_harmonic_error_pct`` 15.5%, met, and ``model_boundary_error_pct`` 102.4%, not met and pending after three recorded attempts (63%, 55% and 102%, ``doc/design_failures.rst``). ``make wrong-models`` against that record, outside CI: every parameter ideal 100% on each harmonic goal, toggle charges sign-flipped 210.6% and 183.4%, both missing both, while their SFDR agreement (0.37 and 0.51 dB) meets the locked 3 dB.
+   * - F3
+     - CI took 125.3 minutes and 233 CPU-minutes on two cores, and cell_array.toml's refresh run timed out beside csdac.toml's runs.
+     - serious
+     - The leaner ``cell_control`` (30 devices instead of 48, 510 in the DAC instead of 816), record segments that stop after their last window, data edges on the clock's own breakpoints and one clock at code 0 before the lead. Each bench's CPU-minutes were measured alone, and a tt record segment accepts 6,976 time points instead of 7,619. The record at tt took 28 CPU-minutes alone, so most of the 130 credited to it before was load on the machine.
+     - .ci/run on two cores (``taskset -c 0,1``) in a clean clone of commit 5d4c93b passed in 37.5 minutes and 73 CPU-minutes, with both configurations open only on their pending rows. The README's table of runs.
+   * - F4
+     - The resistors at position 15 balanced the handover at tt only, and every boundary carried charge because the spare's S node (381 fF) held more than a cell's (163 fF) and the two paths of ``cell_control`` had unequal stage counts.
+     - moderate
+     - Each cell's S node has a 200 fF kit MIM capacitor, drawn in the array, and ``cell_control`` is one level shifter whose two sides drive the cascodes as mirror images. The resistors are gone. The select reaches one side through one inverter and the other through two, and the second inverter's size aligns the edges within 13 ps at the three corners, which is a sizing that tracks over the corners, not equality by construction. A select driven as a complementary pair from the logic would remove it.
+     - ``make boundary`` at three corners, outside CI: worst -0.106 LSB (ff_hot, 15 to 16) against 0.197 before, every other boundary within 0.029 LSB. The 15-to-16 boundary stays near -0.1 LSB at every corner, above the 0.02 LSB aim, with its cause not found.
+   * - F5
+     - The model applied the 0-to-1 boundary's charge to every boundary, and its droop was zero.
+     - moderate
+     - One clock-held deck steps through every boundary and gives each slot's own handover charge, and the droop of each cell comes from the ``refresh`` deck's 20.28 us window.
+     - ``model`` at tt prints ``handover_0_lsb`` to ``handover_16_lsb`` and the droop (1.86e-5 LSB/us on the mean); the model's own tests.
+   * - F6
+     - The boundary-sample test restated its definition, the README miscounted the goals of the project's own, R1 quoted an old VBC figure, the handover deck differed from ``csdac_analog``, ``wrong-models`` was not in .PHONY, and the datasheet did not say which activity and corner the logic's power uses.
+     - minor
+     - The test runs the model with a lone handover term and finds the sample that moves. Each of the others is corrected where it stands.
+     - ``make test``; the README and the datasheet.
+   * - F7
+     - Block benches hold the positions with ideal sources at 0.7 V (POS15 at 1.0 V), where the switch pairs set 0.62 to 0.83 V, and the handover deck drives VBC from a source.
+     - minor
+     - Planned with the drawn data path: the refresh and stability decks will hold the switch pairs and the splitter at DC, and the handover deck ``bias``. Until then the residual's sensitivity to the position voltage was recorded once.
+     - ``refresh`` with the positions at 0.6, 0.7 and 0.9 V on commit 74397b0 (``signoff sim``, outside CI): residual at 105 C at most 0.0029, 0.0023 and 0.0014 LSB and start-up at most 0.0083, 0.0078 and 0.0069 LSB, all at ff_hot. The handover deck still drives VBC from a source; the ``handover_charge`` and ``boundary`` runs hold the whole analog DAC with ``bias``.
