@@ -225,3 +225,41 @@ The clock-held figures are linear in the output level, so the handover does not 
 3. The select lines of the three runs from two XSPICE flip-flops clocked by CLKL, with the logic's bridges and 249 ps clock-to-Q. The record's select lines cross 0.55 ns after the clock source's edge, 0.15 ns later than a PWL timed from the source, because the sequencer's clock comes through the clock buffer, and the runs now match that. The extra charge fell to -190 ppm of the step on the first sample and the boundary sample read 0.1448 LSB (102%). The same timing applied to the step 624 to 774 gives -0.030 LSB, against -0.149 LSB (in the same units) in the recorded segment, so the running-clock runs do not reproduce the record's boundary either.
 
 The third form is kept, because its select timing is the product's. Its harmonics read -0.041773 + 0.0096943j and 0.018692 - 0.038637j LSB (14% and 16% off the transistors) and its record SFDR 72.15 dBc, and the bench took 7.3 CPU-minutes against 5.0 for the same bench before on the same loaded machine. The goal stays missed with a best figure of 55% (the second attempt). What the segment carries into the boundary that the block runs do not is not yet known. Untested candidates are the state in which cell 0 leaves calibration (its hold switch opened 16 clocks before the boundary and the refresh loop running), and the code history before the edge.
+
+Handover charge at the splitter's input
+---------------------------------------
+
+The -0.09 LSB sample at the 15-to-16 boundary is the tail of a charge that every boundary leaves on the position to which its cell returns. At a boundary from slot k to k + 1 that position, POS[k], receives about +5.5 fC more than a clean handover would give, CALB loses nearly as much, and the position that the spare takes over receives between -0.3 and +1.2 fC. The record's boundary figure is the settled output read 0.1 ns before the next rising edge. A thermometer position passes its charge to the output through the switch pair well before that read. At 15 to 16 the returning position is POS15, and the splitter's 64 long units hand the charge on with a time constant of about 3.3 ns. About 1 uA of it still flows at the read, and it divides between the outputs as the code's binary part does.
+
+The runs are copies of the decks that ``signoff sim signoff/csdac.toml handover_charge`` and ``signoff sim signoff/csdac.toml boundary`` left on commit 130941e (extracted array), run as plain ngspice under build/. A copy of the reduced array netlist puts 0 V sources in series with the drains of the two cascodes of cells 14 and 15 and of the spare's cascodes to POS14, POS15 and CALB, and a copy of ``csdac_analog.sp`` puts them in the splitter's seven outputs. The probed clock-held deck at code 1023 gives the bench's own figures at 15 to 16 (-0.0970 and +0.0329 LSB on the first two samples, tt).
+
+In the record (the boundary bench's last segment at tt, run in slot 15 and in slot 14 with the same codes) POS15 receives +5.97 fC at 15 to 16 and -0.10 fC at 14 to 15. At the read of the boundary sample the splitter's outputs carry 1.01 uA more in the slot-15 run, and the two differential outputs differ by -0.1075 code steps. The same 1.01 uA divided as code 774 divides it (6 units to OUTP, 57 and the dump unit to OUTN) gives -0.105. One clock later the runs differ by -0.022 code steps, and after that by under 0.002. The bench's fitted figures of the same runs are -0.0905 LSB (15 to 16) and +0.0081 LSB (14 to 15).
+
+The clock-held runs below give the charge into the returning position over 20 ns, the output 4.45 ns after the select sources start (close to where the record reads, since its select lines cross 0.57 ns after the clock source's edge and this deck's 0.17 ns after their sources start) less its value before, and the bench's first period average. The skew is how long the spare's new cascode gate (CGC16, or CGS15 at 14 to 15) crosses 2.125 V after the returning cell's CGO. A shifted SEL16 and the raised POS15 (a 0.22 V source between VBS and the splitter's gates, which puts POS15 at 1.33 V against CALB's 1.37 V) exist only in these scratch decks.
+
+======================================================  =======  =========  =========  ============
+Clock-held run (tt unless named)                         Skew     Charge     Read       First sample
+======================================================  =======  =========  =========  ============
+15 to 16, code 1023                                      28 ps    +5.6 fC    +0.094     -0.097
+15 to 16, code 992                                       28 ps    +5.6 fC    -0.015     -0.162
+15 to 16, code 774                                       28 ps    +5.6 fC    -0.100     -0.149
+15 to 16, code 960                                       28 ps    +5.6 fC    -0.127     -0.230
+15 to 16, code 774, SEL16 30 ps earlier                  -3 ps    +2.5 fC    -0.045     -0.115
+15 to 16, code 774, SEL16 30 ps later                    59 ps    +8.6 fC    -0.156     -0.185
+15 to 16, code 774, POS15 raised                         28 ps    +4.8 fC    -0.084     -0.145
+15 to 16, code 774, SEL16 earlier and POS15 raised       -3 ps    +1.7 fC    -0.029     -0.110
+15 to 16, code 774, 100 pF more on VBS                   28 ps    +5.6 fC    -0.109     -0.147
+14 to 15, code 959 (POS14, cell 14 returns)              14 ps    +5.5 fC    -0.041     -0.339
+ss_cold, 15 to 16, code 774                              41 ps    +5.5 fC    -0.102     -0.159
+ss_cold, 15 to 16, code 774, SEL16 41 ps earlier         3 ps     +1.2 fC    -0.019     -0.107
+ss_cold, 14 to 15, code 959 (POS14)                      26 ps    +5.0 fC    +0.007     -0.316
+ff_hot, 15 to 16, code 774                               21 ps    +5.4 fC    -0.110     -0.141
+ff_hot, 15 to 16, code 774, SEL16 21 ps earlier          1 ps     +3.7 fC    -0.081     -0.123
+ff_hot, 14 to 15, code 959 (POS14)                       9 ps     +5.4 fC    -0.031     -0.346
+======================================================  =======  =========  =========  ============
+
+The read at 15 to 16 is linear in the binary part's share, 0.111 (2f - 1) - 0.015 LSB at tt, where f is the share of POS15's current steered to OUTP (63/64 at code 1023, none at code 960). The charge is the same at every code, so the error follows the splitter's share. The -0.015 LSB that does not follow the share is of the size that the other boundaries read in the record (-0.022 at 13 to 14, -0.009 at 16 to 0). More capacitance on VBS leaves the tail as it is, so its time constant is set by the units themselves. The bench's -0.94 fC on OUTP at 15 to 16 (code 1023) is the net of about +5.5 fC from the splitter and about -6.4 fC, by difference, from the 15 thermometer positions, so it hides the charge on POS15.
+
+The charge has three parts at tt. Cell 15 turns on CGO15 from the output side of control 15 and the spare turns on CGC16 from the calibration side of control 16, and control 15 then turns off CGC15 and CGS15 together. Until CGC16 opens, POS15 receives the spare's whole current and already part of cell 15's, about 0.10 fC a picosecond of skew, which accounts for 3.1 fC. The select edges give the skew (tt, clock-held deck, crossings at half the swing). SEL16 rises 19 ps after SEL15 falls at the kit buffers (11 ps in the record), and SELT16, two inverters on, follows SEL16 by 98 ps where SELB15, one inverter on, follows SEL15 by 58 ps. The last stage takes 241 ps from LOI15 to CGO15 and 242 ps from LCI16 to CGC16. At 14 to 15 the same stages bring LCI15 28 ps after LOI14, but the last stage of control 15's calibration side takes 227 ps, so CGS15 follows CGO14 by only 14 ps. The calibration-side driver pair of controls 0 to 15 drives two gate lines, while every output side drives CGO beside the open OPEN and control 16's calibration side drives CGC16 beside the open NCGS16. The last stage is thus about 14 ps faster where both outputs of the pair are loaded, which is the only difference found between the two cases (not probed further). The 14 ps left at the thermometer boundaries rests on it, and control 16 does not have it. The second part, 0.8 fC, comes from the drain step of the two moving sources between CALB (1.37 V) and POS15 (1.15 V), and is removed when POS15 is raised to CALB's level. The third, 1.7 fC with the makes aligned and the drains level, comes mostly from the S nodes. In that run the spare's S node releases 8.4 fC up to the break and cell 15's 6.0 fC, so the two nodes, matched small-signal by the 200 fF capacitor, do not match over the 90 mV dip. With the makes aligned the remainder is 1.2, 2.5 and 3.7 fC at ss_cold, tt and ff_hot.
+
+The fix by construction is equal make paths. The sequencer can give each control a registered complement of its select, so that each side of the level shifter is pulled down through one inverter from a rising flip-flop output, and every gate driver output, OPEN, NCGO16 and NCGS16 included, can carry the same load of a gate line and a cascode gate. Both makes of a boundary then follow one clock edge through equal stages at every corner. In the scratch decks aligned makes take the 15-to-16 read from -0.100 to -0.045 LSB at tt, from -0.102 to -0.019 at ss_cold and from -0.110 to -0.081 at ff_hot. Aligned makes were not run at the thermometer boundaries, whose skew is 9 to 26 ps and whose charge shows in the period average only. Neither part of the fix has been built. The remainder, the large-signal mismatch of the S nodes and the drain step between CALB and POS15, is not yet addressed and grows toward ff_hot.
