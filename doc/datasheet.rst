@@ -211,7 +211,7 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
 
 SFDR, code error and power come from the dynamic bench's record of the whole DAC with the sequencer running, run as segments side by side (see the README). ngspice's devices are silent in transient, so the calibration noise is an estimate from ``.noise``: the closed refresh loop's hold-node noise is integrated from 1 kHz to 1 GHz, which the opening hold switch freezes on the hold capacitor, and referred to the cell current through the trim source's transconductance. It is 0.0087 LSB rms at tt, 0.0083 at ss_cold and 0.0091 at ff_hot, each the worst of nominal trim and both trim ends, against 0.02 LSB in the residual budget.
 
-At a slot boundary the spare leaves one position as its cell returns, and arrives at the next as that cell leaves. While two cascodes of one source are both on, its S node dips by about 0.09 V and recovers through the path that stays on, so a source that arrives leaves part of its dip charge short and one that leaves gives part of it back. The two cancel at every position when the spare's S node holds the charge of a cell's and the two paths of ``cell_control`` switch as mirror images. Each cell's S node therefore carries a kit MIM capacitor of 200 fF to VDDA, close to the 218 fF that the spare's S node has beyond a cell's (381 fF against 163 fF for cell 15, small-signal at tt on the extracted array), and ``cell_control`` is one cross-coupled level shifter whose two sides drive the output and calibration cascodes through equal drivers with equal loads. The side that is pulled down turns its path on at once, and the other side rises through its weak load, so every handover is make-before-break. One side is reached through one select inverter and the other through two, and the second inverter is sized so that the on edges of neighbouring controls line up within 8 ps and the off edges within 13 ps at tt, ss_cold and ff_hot (``handover`` deck, ``signoff sim``, schematic control). The overlap of the two paths is 0.61 to 0.79 ns, and a path turns on 0.75 to 0.97 ns after its select edge. The record's last segment run in slots 13 to 16 (``make boundary``, extracted array, outside CI) reads the boundary sample -0.021, +0.005, -0.091 and -0.009 LSB at tt, -0.027, -0.029, -0.088 and -0.019 LSB at ss_cold, and -0.019, -0.015, -0.106 and -0.006 LSB at ff_hot, at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries. The 15-to-16 boundary, where cell 15 takes the splitter's input back and the spare goes to CALB, stays near -0.1 LSB at every corner, above the 0.02 LSB that the design aims at. Its cause has not been found.
+At a slot boundary the spare leaves one position as its cell returns, and arrives at the next as that cell leaves. While two cascodes of one source are both on, its S node dips by about 0.09 V and recovers through the path that stays on, so a source that arrives leaves part of its dip charge short and one that leaves gives part of it back. The two cancel at every position when the spare's S node holds the charge of a cell's and the two paths of ``cell_control`` switch as mirror images. Each cell's S node therefore carries a kit MIM capacitor of 200 fF to VDDA, close to the 218 fF that the spare's S node has beyond a cell's (381 fF against 163 fF for cell 15, small-signal at tt on the extracted array), and ``cell_control`` is one cross-coupled level shifter whose two sides drive the output and calibration cascodes through equal drivers with equal loads. The side that is pulled down turns its path on at once, and the other side rises through its weak load, so every handover is make-before-break. One side is reached through one select inverter and the other through two, and the second inverter is sized so that the on edges of neighbouring controls line up within 8 ps and the off edges within 13 ps at tt, ss_cold and ff_hot (``handover`` deck, ``signoff sim``, schematic control). The overlap of the two paths is 0.61 to 0.79 ns, and a path turns on 0.75 to 0.97 ns after its select edge. The record's last segment run in slots 13 to 16 (``make boundary``, extracted array, outside CI) reads the boundary sample -0.021, +0.005, -0.091 and -0.009 LSB at tt, -0.027, -0.029, -0.088 and -0.019 LSB at ss_cold, and -0.019, -0.015, -0.106 and -0.006 LSB at ff_hot, at the 13-to-14, 14-to-15, 15-to-16 and 16-to-0 boundaries. The 15-to-16 boundary, where cell 15 takes the splitter's input back and the spare goes to CALB, stays near -0.1 LSB at every corner, above the 0.02 LSB that the design aims at. Its cause was traced after the CI run (``doc/design_failures.rst``, handover charge at the splitter's input): every boundary leaves about +5.5 fC on the position that its cell returns to, which a thermometer position passes to the output within the period but POS15 passes through the splitter with a time constant of about 3.3 ns, so the end-of-period read still sees it. Most of that charge comes from a 28 ps make skew between the spare's calibration path and cell 15's output path, and the rest from the large-signal mismatch of the S nodes over their dip and the drain step between CALB and POS15. A registered complement of each select and equal loads on every gate-driver output would align the makes by construction; neither has been built.
 
 The splitter's units keep their saturation margin at the output compliance, because each switch pair runs in saturation with its gate at 0 V, so its COM node sits one switch Vsg above ground and does not follow the output. With 62.5 ohm per side (0.2496 V at full scale) the linearity bench at ss_cold with nominal devices gives DNL 0.0028 LSB, INL 0.0265 LSB and a splitter margin of 0.0948 V, against 0.0972 V with 50 ohm (``make compliance``, outside CI). Over CI's mismatch samples the least margin at 50 ohm is 0.067 V (ss_cold).
 

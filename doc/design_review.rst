@@ -246,7 +246,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - The resistors at position 15 balanced the handover at tt only, and every boundary carried charge because the spare's S node (381 fF) held more than a cell's (163 fF) and the two paths of ``cell_control`` had unequal stage counts.
      - moderate
      - Each cell's S node has a 200 fF kit MIM capacitor, drawn in the array, and ``cell_control`` is one level shifter whose two sides drive the cascodes as mirror images. The resistors are gone. The select reaches one side through one inverter and the other through two, and the second inverter's size aligns the edges within 13 ps at the three corners, which is a sizing that tracks over the corners, not equality by construction. A select driven as a complementary pair from the logic would remove it.
-     - ``make boundary`` at three corners, outside CI: worst -0.106 LSB (ff_hot, 15 to 16) against 0.197 before, every other boundary within 0.029 LSB. The 15-to-16 boundary stays near -0.1 LSB at every corner, above the 0.02 LSB aim, with its cause not found.
+     - ``make boundary`` at three corners, outside CI: worst -0.106 LSB (ff_hot, 15 to 16) against 0.197 before, every other boundary within 0.029 LSB. The 15-to-16 boundary stays near -0.1 LSB at every corner, above the 0.02 LSB aim: about +5.5 fC is left on the returning position at every boundary, mostly from a 28 ps make skew, and POS15 releases it through the splitter past the end-of-period read (``doc/design_failures.rst``, handover charge at the splitter's input, probed decks outside CI).
    * - F5
      - The model applied the 0-to-1 boundary's charge to every boundary, and its droop was zero.
      - moderate

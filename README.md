@@ -80,7 +80,7 @@ Each was run once through `signoff sim` on the extracted array, on the commit na
 
 | Target | What it showed |
 |---|---|
-| `make boundary` | the record's last segment with the sequencer in slots 13, 14, 15 and 16, across the boundaries into 14, 15, 16 and 0, at three corners. After the mirror-image `cell_control` and the S-node capacitors (commit db39b8d, whose circuits are those of this table) the boundary sample is -0.021, +0.005, -0.091 and -0.009 LSB at tt, -0.027, -0.029, -0.088 and -0.019 LSB at ss_cold, and -0.019, -0.015, -0.106 and -0.006 LSB at ff_hot. Before them, with the position-15 resistors (commit 1358329), it was 0.077, 0.103, 0.021 and 0.011 LSB at tt, 0.076, 0.033, 0.177 and 0.032 LSB at ss_cold, and 0.071, 0.131, 0.197 and 0.015 LSB at ff_hot. At tt on commit 5d4c93b, with the record's shorter start-up, it reads -0.022, +0.008, -0.091 and -0.009 LSB. The 15-to-16 boundary stays near -0.1 LSB at every corner, above the 0.02 LSB aim, and its cause has not been found |
+| `make boundary` | the record's last segment with the sequencer in slots 13, 14, 15 and 16, across the boundaries into 14, 15, 16 and 0, at three corners. After the mirror-image `cell_control` and the S-node capacitors (commit db39b8d, whose circuits are those of this table) the boundary sample is -0.021, +0.005, -0.091 and -0.009 LSB at tt, -0.027, -0.029, -0.088 and -0.019 LSB at ss_cold, and -0.019, -0.015, -0.106 and -0.006 LSB at ff_hot. Before them, with the position-15 resistors (commit 1358329), it was 0.077, 0.103, 0.021 and 0.011 LSB at tt, 0.076, 0.033, 0.177 and 0.032 LSB at ss_cold, and 0.071, 0.131, 0.197 and 0.015 LSB at ff_hot. At tt on commit 5d4c93b, with the record's shorter start-up, it reads -0.022, +0.008, -0.091 and -0.009 LSB. The 15-to-16 boundary stays near -0.1 LSB at every corner, above the 0.02 LSB aim. Traced after the CI run: every boundary leaves about +5.5 fC on the returning position, mostly from a 28 ps make skew, and POS15 releases it through the splitter over about 3.3 ns, past the end-of-period read (`doc/design_failures.rst`, handover charge at the splitter's input) |
 | `handover_charge` | the whole analog DAC with the clock held, each boundary crossed at a code that puts its two positions on opposite outputs, a worst case that the record's codes rarely meet: +0.83 to +0.92 LSB at every thermometer boundary at tt before (commit 74397b0), and -0.05 to +0.35 LSB after, with -0.34 LSB at 14 to 15 (commit 18193ef) |
 | `make fault-model` | the model bench at tt on the clean tree and on a copy with `circuit_calb_cap` (the CALB capacitor at a tenth of its length), commit 5d4c93b: refresh phase margin 71.6 to 35.3 deg, `model.refresh_noise_lsb` 0.0072 to 0.0121, `model.cell_after_error_lsb` +0.0006 to -0.0028, `model.inl_lsb` 0.0445 to 0.0641, `model.dnl_lsb` 0.0292 to 0.0429, `model.droop_lsb_per_us` 2.9e-5 to 1.9e-4, `model.kick_first_ppm` -476 to -506 |
 | `make wrong-models` | the model with every parameter ideal and the model with its toggle charges sign-flipped, each a patch on a copy (`tests/faults/model_ideal.patch`, `tests/faults/model_toggle_sign.patch`), judged against the transistor figures of the two-core CI run on commit 5d4c93b (outside CI, same commit): the model with every parameter ideal gives model_agreement_db 0.37 dB (met) and 100% on each of model_h2_error_pct, model_h3_error_pct, model_harmonic_error_pct and model_boundary_error_pct (all missed); the model with its toggle charges and slopes sign-flipped gives 0.51 dB (met), 210.6%, 183.4%, 195.1% and 345.7% (all missed). The real model in the same CI run: 0.13 dB, 14.4%, 16.3%, 15.5% (met) and 102.4% (missed) |
