@@ -37,12 +37,9 @@ def main():
         print(f"slot{slot}_boundary_error_lsb = {np.abs(near).max():.4f}")
         print(f"slot{slot}_boundary_sample_lsb = {errors[boundary_sample]:+.4f}")
 
-        vbc = columns[:, 1]
-        before = np.interp(edge, time, vbc)
-        after = (time >= edge) & (time <= edge + dynamic.PERIOD)
-        print(f"slot{slot}_vbc_kick_mv = {np.abs(vbc[after] - before).max() * 1e3:.3f}")
-        print(f"slot{slot}_vbc_after_sample_mv = "
-              f"{abs(np.interp(edge + dynamic.OFFSET + dynamic.PERIOD, time, vbc) - before) * 1e3:.3f}")
+        kick, left = dynamic.vbc_excursion(time, columns[:, 1], edge, edge + dynamic.OFFSET + dynamic.PERIOD)
+        print(f"slot{slot}_vbc_kick_mv = {kick * 1e3:.3f}")
+        print(f"slot{slot}_vbc_after_sample_mv = {left * 1e3:.3f}")
 
 
 if __name__ == "__main__":

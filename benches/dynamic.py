@@ -177,6 +177,13 @@ def margins_deck(env):
     return env.preamble(title) + body
 
 
+def vbc_excursion(time, vbc, edge, end):
+    """Largest move of VBC in the period after a slot boundary's edge, and what is left at end."""
+    before = np.interp(edge, time, vbc)
+    after = (time >= edge) & (time <= edge + PERIOD)
+    return float(np.abs(vbc[after] - before).max()), float(abs(np.interp(end, time, vbc) - before))
+
+
 def read_segment(folder, segment):
     """Expected codes, period averages and settled values of one segment, with its record columns."""
     time, columns = spice.table(folder / "record.txt", 4)
@@ -223,10 +230,7 @@ def main():
             # the sequencer moves SEL on the rising edge of the boundary clock, so the first
             # sample after the boundary is the one read at the end of that period
             boundary = rising(BOUNDARY - first_clock(k))
-            before = np.interp(boundary, time, vbc)
-            after = (time >= boundary) & (time <= boundary + PERIOD)
-            kick = np.abs(vbc[after] - before).max()
-            end_of_sample = abs(np.interp(boundary + PERIOD, time, vbc) - before)
+            kick, end_of_sample = vbc_excursion(time, vbc, boundary, boundary + PERIOD)
     if kick is None:
         raise spice.SimulationError("no segment holds the slot boundary")
     expected, averages, settled = np.array(expected), np.array(averages), np.array(settled)

@@ -45,6 +45,8 @@ HANDOVER_STEPS = [(1, 512)] + [(slot % 17, 1023) for slot in range(2, 19)]
 HANDOVER_SPAN = 8
 CODE_SETTLE = 6
 PRE_ROLL = 0.2e-6
+# edge 0 of the whole-DAC runs, after the pre-roll that settles the bias
+WHOLE_DAC_EDGE = PRE_ROLL + 21e-9
 BASELINE = 2
 
 # the record's first sample after its slot boundary, as the dynamic bench counts it
@@ -176,9 +178,13 @@ def element_deck(env, hold):
     return env.preamble("csdac element data paths toggled one at a time") + "\n".join(lines + control) + "\n"
 
 
-def sample_means(time, value, first, count):
-    """Period averages of the samples from rising edge first on, each from OFFSET after its edge."""
-    return np.array([dynamic.window_mean(time, value, rising(m) + OFFSET, rising(m) + OFFSET + PERIOD)
+def sample_means(time, value, first, count, edge_zero=21e-9):
+    """Period averages of the samples from rising edge first on, each from OFFSET after its edge.
+
+    Edge 0 of a block run is at edge_zero, and PRE_ROLL later in the runs that hold the bias first.
+    """
+    return np.array([dynamic.window_mean(time, value, rising(m, edge_zero) + OFFSET,
+                                         rising(m, edge_zero) + OFFSET + PERIOD)
                      for m in range(first, first + count)])
 
 
@@ -245,7 +251,7 @@ def handover_deck(env, holds, calb):
     With the clock held the latches are transparent, so the one code change reaches the switches
     at once and has CODE_SETTLE periods to settle before the next boundary.
     """
-    first = PRE_ROLL + 21e-9
+    first = WHOLE_DAC_EDGE
     edges, change = handover_edges()
     stop = rising(edges[-1] + HANDOVER_SPAN, first) + OFFSET
     slot = (HANDOVER_STEPS[0][0] - 1) % static.CELLS
@@ -285,19 +291,14 @@ def handover_errors(folder, lsb_volt):
     """
     time, columns = spice.table(folder / "handover.txt", 1)
     output = columns[:, 0] / lsb_volt
-    first = PRE_ROLL + 21e-9
     edges, _ = handover_edges()
     errors, levels = [], []
     for edge, (entered, _) in zip(edges, HANDOVER_STEPS):
-        before = np.array([dynamic.window_mean(time, output, rising(m, first) + OFFSET,
-                                               rising(m, first) + OFFSET + PERIOD)
-                           for m in range(edge - BASELINE, edge)])
+        before = sample_means(time, output, edge - BASELINE, BASELINE, WHOLE_DAC_EDGE)
         if np.ptp(before) > 0.02:
             raise spice.SimulationError(f"{folder.name}: the output still moves {np.ptp(before):.3f} LSB "
                                         f"before the boundary into slot {entered}")
-        after = np.array([dynamic.window_mean(time, output, rising(m, first) + OFFSET,
-                                              rising(m, first) + OFFSET + PERIOD)
-                          for m in range(edge, edge + HANDOVER_SPAN)])
+        after = sample_means(time, output, edge, HANDOVER_SPAN, WHOLE_DAC_EDGE)
         errors.append(after - before.mean())
         levels.append(float(before.mean()))
     return np.array(errors), np.array(levels)
@@ -388,7 +389,7 @@ def step_deck(env, holds, calb, codes, boundary):
     The latch inputs change 0.25 ns after the falling edge before edge 0, as the logic's output
     register does, and SEL0 and SEL1, when boundary is set, move at edge 0 from the select register.
     """
-    first = PRE_ROLL + 21e-9
+    first = WHOLE_DAC_EDGE
     stop = rising(STEP_SPAN, first) + OFFSET
     lines = clock_source(first)[:2] + dynamic.whole_dac()
     at = rising(-1, first) + PERIOD / 2 + 0.25e-9
@@ -416,9 +417,7 @@ def step_samples(folder, lsb_volt):
     """Period means of a step run in LSB, from the sample before edge 0 to the last one."""
     time, columns = spice.table(folder / "step.txt", 1)
     output = columns[:, 0] / lsb_volt
-    first = PRE_ROLL + 21e-9
-    return np.array([dynamic.window_mean(time, output, rising(m, first) + OFFSET, rising(m, first) + OFFSET + PERIOD)
-                     for m in range(-1, STEP_SPAN)])
+    return sample_means(time, output, -1, STEP_SPAN + 1, WHOLE_DAC_EDGE)
 
 
 def boundary_step(step_boundary, step_alone, boundary_alone):
