@@ -105,7 +105,8 @@ let lsb = 250u/64
 let residual_lsb = abs(residualcell - reference)/lsb
 let droop_lsb = abs(residualcell - aftercell)/lsb
 
-* start-up from either rail, each cell against the current that its slot asked of it
+* start-up from either rail with the bias settled (the run starts from its operating point on DC
+* supplies), each cell against the current that its slot asked of it
 meas tran lownominal find i(vpos0) at=25600n
 meas tran highnominal find i(vpos1) at=25600n
 meas tran lowweak find i(vpos2) at=25600n

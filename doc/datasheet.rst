@@ -57,7 +57,7 @@ The refresh sequencer visits cells 0 to 15 and then the spare, one slot of 256 c
 
 Position 15 feeds ``lsb_splitter``, 64 separate lv PMOS units of 16 um by 2.7 um that divide the cell into 32, 16, 8, 4, 2 and 1 LSB and a dump unit, which goes to OUTN through a static switch pair. The units run at low overdrive with at least 0.07 V of saturation margin at ss_cold, so the switch pairs' threshold mismatch does not reach the binary weights.
 
-The refresh loop has an anti-windup clamp: when the hold bus follower starves because CALB has run up (a cell starting from 0 V at the weak end of its trim range), a transistor pulls CALB down, so every cell is trimmed within its first slot from either rail.
+The refresh loop has an anti-windup clamp: when the hold bus follower starves because CALB has run up (a cell starting from 0 V at the weak end of its trim range), a transistor pulls CALB down, so once the bias has settled after power-up, every cell is trimmed within its first slot from either rail. A slot that runs while the bias is still settling trims against a moving reference, and the next refresh period corrects it.
 
 Digital interface
 -----------------
@@ -121,7 +121,7 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 0.0019 LSB
      - 0.25 LSB
    * - Cell error after its first slot
-     - hold node from 0 V or VDDA, nominal trim and both trim ends
+     - hold node from 0 V or VDDA with the bias settled, nominal trim and both trim ends
      - 0.0077 LSB
      - 0.25 LSB
    * - Calibration noise on a cell
@@ -129,7 +129,7 @@ Figures are the worst over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
      - 0.0091 LSB rms
      -
    * - Full-scale settling to 0.5 LSB
-     - ss_cold at -40 C and 105 C, 50 ohm and 2 pF per side, code held for nine periods
+     - ss_cold at -40 C and 105 C, 50 ohm and 2 pF per side, final value read at the same clock phase nine periods later, because every clock edge, rising and falling, puts a feedthrough on the outputs while the code is held
      - 2.80 ns (0.026 LSB left one period after the step)
      - 4 ns
    * - SFDR, 10.16 MHz

@@ -262,3 +262,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - minor
      - Planned with the drawn data path: the refresh and stability decks will hold the switch pairs and the splitter at DC, and the handover deck ``bias``. Until then the residual's sensitivity to the position voltage was recorded once.
      - ``refresh`` with the positions at 0.6, 0.7 and 0.9 V on commit 74397b0 (``signoff sim``, outside CI): residual at 105 C at most 0.0029, 0.0023 and 0.0014 LSB and start-up at most 0.0083, 0.0078 and 0.0069 LSB, all at ff_hot. The handover deck still drives VBC from a source; the ``handover_charge`` and ``boundary`` runs hold the whole analog DAC with ``bias``.
+   * - G1
+     - The datasheet's and README's start-up and settling conditions were broader than their runs: start-up assumes a settled bias, and settling reads its final value at the same clock phase.
+     - minor
+     - Both conditions narrowed.
+     - Documents only.

@@ -22,11 +22,11 @@ Figures from `taskset -c 0,1 bash .ci/run` in a clean clone of commit 5d4c93b on
 | power | at most 40 mW | 17.48 mW (15.87 at ss_cold, 19.14 at ff_hot) | tt | extracted array, clock buffer on VDDD |
 | function_typical | at most 0.5 LSB | 0.0237 LSB | tt, 256 samples across the 0-to-1 boundary | extracted array |
 | function | at most 1 LSB | 0.1055 LSB (0.0885 at ss_cold) | ff_hot, 32 samples across the 15-to-16 boundary | extracted array |
-| settling | at most 4 ns | 2.80 ns | ss_cold at 105 C, code held for nine periods | extracted array |
+| settling | at most 4 ns | 2.80 ns | ss_cold at 105 C, final value read at the same clock phase nine periods later, because every clock edge, rising and falling, puts a feedthrough on the outputs while the code is held | extracted array |
 | dnl | at most 0.5 LSB | 0.082 LSB (0.16 to 0.26 before calibration) | ss_cold, sample 1 | extracted array, loaded outputs |
 | inl | at most 1 LSB | 0.068 LSB (0.16 to 0.50 before calibration) | ss_cold, sample 1 | extracted array, loaded outputs |
 | residual | at most 0.25 LSB | 0.0019 LSB | ff_hot at 105 C | extracted array |
-| startup | at most 0.25 LSB | 0.0077 LSB | ff_hot, worst of six starts | extracted array |
+| startup | at most 0.25 LSB | 0.0077 LSB | ff_hot, bias settled, worst of six starts | extracted array |
 | clamp_stability | at least 60 deg | 84.0 deg | ff_hot | extracted array |
 | refresh_stability | at least 60 deg | 70.6 deg | ss_cold | extracted array |
 | logic_bench | 0 failures | 0 | three refresh periods, two resets | RTL with the model, Icarus |
