@@ -93,6 +93,8 @@ Each was run once through `signoff sim` on the extracted array, on the commit na
 
 The whole of `.ci/run` on two cores (`taskset -c 0,1 bash .ci/run` in a clean clone of commit 5d4c93b, with an empty HOME) passed in 37.5 minutes and used 73 CPU-minutes, the processor time of every process that it started as the shell accounts for its children, which .ci/run prints at its end. Nothing else ran on those two cores; the machine's other six ran `make fault-model`, `make wrong-models` and short handover runs during it. The budget is 150 CPU-minutes with the array drawn and 100 minutes on two cores. On 8 cores, `bash .ci/run` in a fresh clone of commit 2e1c0cd (the same circuits and benches, with two bench helpers shared and every printed figure equal) passed in 12.1 minutes and used 82 CPU-minutes, more than on two cores because twenty processes then share the 8 cores. That clone had no copy of the locked limits beside it, so its lock check was not applicable; the two-core run's lock check passed.
 
+CPU-minutes depend on the host as well as on the load. On a later host (8 cores, Xeon at 2.0 GHz), `bash .ci/run` in a clean clone of commit a340110, which changes only documents and a deck comment after 2e1c0cd, passed in 29.5 minutes and used 199 CPU-minutes, over the 150 CPU-minute budget on that host, with every printed figure equal to the two-core run's. On that host the tt segment deck of the paragraph below took 607 s of CPU alone, 2.3 times the 264 s it took on the host of the two-core run, so the whole difference is the host's speed. The two-core run was not repeated there.
+
 The table gives each bench's runs, the wall minutes of one run in that two-core run (from its run folders), and the CPU-minutes of its runs measured alone with `/usr/bin/time` on `signoff sim`, on commit 5945177, whose circuits and benches are those of 5d4c93b but for the model (model and flow on 5d4c93b and 52c8f58). Each bench's `minutes` covers its run on two cores with more than a third to spare.
 
 | Bench | Runs | Minutes a run on two cores | CPU-minutes alone | `minutes` |
